@@ -1,0 +1,49 @@
+goldphase DC levels of the passive RF nodes in active mode
+
+.include ../spice/goldphase.sp
+
+vsupply vdd 0 {vdd}
+vbias_en bias_en 0 {vdd}
+vrf_en rf_en 0 {vdd}
+vprecharge precharge 0 0
+
+* state 12 (wa = 12, wb = 8, quadrant 1): both VGAs and both SPDT selects active
+vquad1 quad1 0 0
+vquad0 quad0 0 {vdd}
+vwa3 wa3 0 {vdd}
+vwa2 wa2 0 {vdd}
+vwa1 wa1 0 0
+vwa0 wa0 0 0
+vwb3 wb3 0 {vdd}
+vwb2 wb2 0 0
+vwb1 wb1 0 0
+vwb0 wb0 0 0
+
+rsource rf_in 0 50
+rload rf_out 0 50
+
+xdut rf_in rf_out quad1 quad0 wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 bias_en rf_en precharge vdd 0 goldphase
+
+* largest level on the passive side of the DC blocks, in mV
+bworst worst 0 v = 1e3*max(max(max(max(abs(v(rf_in)), abs(v(rf_out))), max(abs(v(xdut.in_i)), abs(v(xdut.in_q)))),
++ max(max(abs(v(xdut.in_iso)), abs(v(xdut.buffer_feed))), max(abs(v(xdut.ring_diff)), abs(v(xdut.ring_sum))))),
++ max(max(max(abs(v(xdut.ring_p)), abs(v(xdut.ring_n))), max(abs(v(xdut.interp_p)), abs(v(xdut.interp_n)))),
++ max(max(abs(v(xdut.interp_p_spare)), abs(v(xdut.interp_n_spare))), abs(v(xdut.driver_feed)))))
+rworst worst 0 1meg
+
+* largest current in the terminations and absorbers on those nodes, in uA, taken at
+* 41 ohm, the lowest a 50 ohm termination reads over the corners
+bcurrent current 0 v = 1e6*max(max(max(abs(v(rf_in)), abs(v(rf_out))), max(abs(v(xdut.in_i)), abs(v(xdut.in_q)))),
++ max(max(max(abs(v(xdut.in_iso)), abs(v(xdut.ring_sum))), max(abs(v(xdut.interp_p)), abs(v(xdut.interp_n)))),
++ max(abs(v(xdut.interp_p_spare)), abs(v(xdut.interp_n_spare)))))/41
+rcurrent current 0 1meg
+
+.tran 0.1n 100n
+.meas tran rf_node_max_mv max v(worst) from=80n to=100n
+.meas tran termination_max_ua max v(current) from=80n to=100n
+
+.control
+run
+* operating point of the SPDT nodes and terminations at the end of the run
+print v(xdut.in_i)[length(v(xdut.in_i))-1] v(xdut.in_q)[length(v(xdut.in_q))-1]
+.endc

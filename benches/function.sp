@@ -1,0 +1,73 @@
+goldphase function through all 32 states in the time domain
+
+.include ../spice/goldphase.sp
+
+.param first_state=10n state_time=8n window=4n
+.csparam first_state={first_state}
+.csparam state_time={state_time}
+.csparam window={window}
+
+* state of the beam controller at each time
+.func slot(t) {max(0, min(31, floor((t - first_state)/state_time)))}
+.func stepof(t) {slot(t) - 8*floor(slot(t)/8)}
+.func weight_a(t) {floor(15*cos(0.19634954*stepof(t)) + 0.5)}
+.func weight_b(t) {floor(15*sin(0.19634954*stepof(t)) + 0.5)}
+.func bit(x, n) {floor(x/pow(2, n)) - 2*floor(x/pow(2, n + 1))}
+
+* supply and mode: active
+vsupply vdd 0 {vdd}
+vbias_en bias_en 0 {vdd}
+vrf_en rf_en 0 {vdd}
+vprecharge precharge 0 0
+
+* state pins, ideal levels through 1 kohm into 0.2 pF of pin and route for 0.2 ns edges
+bquad1 set_quad1 0 v = {vdd}*bit(slot(time), 4)
+bquad0 set_quad0 0 v = {vdd}*bit(slot(time), 3)
+bwa3 set_wa3 0 v = {vdd}*bit(weight_a(time), 3)
+bwa2 set_wa2 0 v = {vdd}*bit(weight_a(time), 2)
+bwa1 set_wa1 0 v = {vdd}*bit(weight_a(time), 1)
+bwa0 set_wa0 0 v = {vdd}*bit(weight_a(time), 0)
+bwb3 set_wb3 0 v = {vdd}*bit(weight_b(time), 3)
+bwb2 set_wb2 0 v = {vdd}*bit(weight_b(time), 2)
+bwb1 set_wb1 0 v = {vdd}*bit(weight_b(time), 1)
+bwb0 set_wb0 0 v = {vdd}*bit(weight_b(time), 0)
+rquad1 set_quad1 quad1 1k
+rquad0 set_quad0 quad0 1k
+rwa3 set_wa3 wa3 1k
+rwa2 set_wa2 wa2 1k
+rwa1 set_wa1 wa1 1k
+rwa0 set_wa0 wa0 1k
+rwb3 set_wb3 wb3 1k
+rwb2 set_wb2 wb2 1k
+rwb1 set_wb1 wb1 1k
+rwb0 set_wb0 wb0 1k
+cquad1 quad1 0 0.2p
+cquad0 quad0 0 0.2p
+cwa3 wa3 0 0.2p
+cwa2 wa2 0 0.2p
+cwa1 wa1 0 0.2p
+cwa0 wa0 0 0.2p
+cwb3 wb3 0 0.2p
+cwb2 wb2 0 0.2p
+cwb1 wb1 0 0.2p
+cwb0 wb0 0 0.2p
+
+* -20 dBm tone from 50 ohm, 50 ohm load
+vsource source 0 sin(0 63.2m 2.45e9)
+rsource source rf_in 50
+rload rf_out 0 50
+
+xdut rf_in rf_out quad1 quad0 wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 bias_en rf_en precharge vdd 0 goldphase
+
+.save v(rf_out) v(source)
+.tran 4p {first_state + 32*state_time} 0 8p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata function.dat v(rf_out) v(source)
+echo "first_state $&first_state" > schedule.txt
+echo "state_time $&state_time" >> schedule.txt
+echo "window $&window" >> schedule.txt
+.endc

@@ -1,0 +1,44 @@
+goldphase supply current in each mode
+
+.include ../spice/goldphase.sp
+
+* active from the start, keep-alive at 200 ns, deep sleep at 400 ns
+.param period=20n
+.param to_keepalive=200.3n to_sleep=400.3n stop=1000n
+
+vclock clock 0 pulse(0 {vdd} 0 0.2n 0.2n 9.8n {period})
+rclock clock 0 100k
+
+vsupply vdd 0 {vdd}
+vbias_en bias_en 0 pwl(0 {vdd} {to_sleep} {vdd} {to_sleep + 0.2n} 0)
+vrf_en rf_en 0 pwl(0 {vdd} {to_keepalive} {vdd} {to_keepalive + 0.2n} 0)
+vprecharge precharge 0 0
+
+* state 4 (wa = wb = 11, quadrant 0)
+vquad1 quad1 0 0
+vquad0 quad0 0 0
+vwa3 wa3 0 {vdd}
+vwa2 wa2 0 0
+vwa1 wa1 0 {vdd}
+vwa0 wa0 0 {vdd}
+vwb3 wb3 0 {vdd}
+vwb2 wb2 0 0
+vwb1 wb1 0 {vdd}
+vwb0 wb0 0 {vdd}
+
+* no tone: the stages are class A, so the RF level does not move the supply current
+rsource rf_in 0 50
+rload rf_out 0 50
+
+xdut rf_in rf_out quad1 quad0 wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 bias_en rf_en precharge vdd 0 goldphase
+
+.save i(vsupply)
+.tran 0.1n {stop} 0 1n
+
+* whole clock periods, each after its mode has settled
+.meas tran supply_active avg i(vsupply) from=100n to=200n
+.meas tran supply_keepalive avg i(vsupply) from=300n to=400n
+.meas tran supply_sleep avg i(vsupply) from=800n to=1000n
+.meas tran active_mw param='-supply_active*vdd*1e3'
+.meas tran keepalive_ma param='-supply_keepalive*1e3'
+.meas tran sleep_ua param='-supply_sleep*1e6'

@@ -1,0 +1,101 @@
+"""Figures of the transient benches, from what each deck wrote in its run folder."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import states, tone
+from .waves import WaveError, read
+
+
+def schedule(folder):
+    """The deck's timing, from the 'name value' lines that it wrote to schedule.txt."""
+    path = folder / "schedule.txt"
+    if not path.is_file():
+        raise WaveError(f"{path}: no schedule written by the deck")
+    values = {}
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise WaveError(f"{path}: unparsed line {line!r}")
+        try:
+            values[words[0]] = float(words[1])
+        except ValueError:
+            raise WaveError(f"{path}: unparsed line {line!r}") from None
+    return values
+
+
+def need(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise WaveError(f"the schedule lacks {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def function(folder):
+    first, slot, window = need(schedule(folder), "first_state", "state_time", "window")
+    time, waves = read(folder / "function.dat", ("v(rf_out)", "v(source)"))
+    gains = tone.state_gains(time, waves["v(rf_out)"], waves["v(source)"], first, slot, window)
+    print("state  gain_db  phase_error_deg", flush=True)
+    for state, (decibels, error) in enumerate(zip(states.gain_db(gains), states.phase_error_deg(gains))):
+        print(f"{state:5d} {decibels:8.2f} {error:10.2f}")
+    return {
+        "phase_rms_deg": states.phase_rms_deg(gains),
+        "gain_rms_db": states.gain_rms_db(gains),
+        "gain_mean_db": states.gain_mean_db(gains),
+    }
+
+
+def wake(folder):
+    event, final, ready = need(schedule(folder), "mode_change", "final_window", "ready")
+    time, waves = read(folder / "wake.dat", ("v(rf_out)", "v(source)"))
+    settle = tone.settle_time(time, waves["v(rf_out)"], waves["v(source)"], event, final)
+    return {"wake_ns": settle * 1e9, "ready_margin_ns": (ready - event - settle) * 1e9}
+
+
+def p1db(folder):
+    first, step, count = need(schedule(folder), "first_step", "step_time", "steps")
+    start_dbm, step_db = need(schedule(folder), "start_dbm", "step_db")
+    time, waves = read(folder / "p1db.dat", ("v(rf_out)", "v(source)"))
+    inputs, outputs = [], []
+    for index in range(int(count)):
+        stop = first + (index + 1) * step
+        source = tone.phasor(time, waves["v(source)"], stop - step / 2, stop)
+        output = tone.phasor(time, waves["v(rf_out)"], stop - step / 2, stop)
+        # available power of the source and power into the 50 ohm load
+        inputs.append(10 * np.log10(abs(source) ** 2 / (8 * 50) / 1e-3))
+        outputs.append(10 * np.log10(abs(output) ** 2 / (2 * 50) / 1e-3))
+    inputs, outputs = np.array(inputs), np.array(outputs)
+    expected = start_dbm + step_db * np.arange(int(count))
+    if np.max(np.abs(inputs - expected)) > 0.1:
+        raise WaveError("the measured input steps do not match the schedule")
+    for level, power in zip(inputs, outputs):
+        print(f"input {level:7.2f} dBm  output {power:7.2f} dBm", flush=True)
+    return {"out_p1db_dbm": tone.compression_point(inputs, outputs)}
+
+
+BENCHES = {"function": function, "wake": wake, "p1db": p1db}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args()
+    folder = Path(arguments.folder)
+    print(f"reading the {arguments.bench} run in {folder}", flush=True)
+    try:
+        values = BENCHES[arguments.bench](folder)
+    except (WaveError, ValueError) as error:
+        sys.exit(f"{arguments.bench}: {error}")
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()

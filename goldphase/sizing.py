@@ -1,0 +1,83 @@
+"""Device widths of each block from its gm/ID targets."""
+
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import gmid
+
+SPICE = Path(__file__).resolve().parents[1] / "spice"
+
+
+@dataclass(frozen=True)
+class Target:
+    instance: str
+    device: str
+    length: float
+    gm_id: float
+    current: float
+    reason: str
+
+
+# Instances inside a block's own subcircuits are named subcircuit.instance.
+TARGETS = {
+    "buffer": [
+        Target("xcs", "nfet_01v8", 0.15, 10.75, 8e-3, "gm near 80 mS for +6 dB into 25 ohm"),
+        Target("xcas", "nfet_01v8", 0.15, 10.75, 8e-3, "cascode as wide as the input device"),
+        Target("xref", "nfet_01v8", 0.15, 10.75, 100e-6, "1:80 replica on the 100 uA reference"),
+    ],
+    "driver": [
+        Target("xcs", "nfet_01v8", 0.15, 9.5, 12e-3, "gm near 100 mS for +8 dB into 25 ohm"),
+        Target("xcas", "nfet_01v8", 0.15, 9.5, 12e-3, "cascode as wide as the input device"),
+        Target("xref", "nfet_01v8", 0.15, 9.5, 100e-6, "1:120 replica on the 100 uA reference"),
+    ],
+    "bias": [
+        Target("xm1", "nfet_01v8", 1.0, 14, 50e-6, "beta-multiplier unit device"),
+        Target("xm3", "pfet_01v8", 1.0, 12, 50e-6, "core mirror"),
+        Target("xm4", "pfet_01v8", 1.0, 12, 50e-6, "core mirror"),
+        Target("xout_buf", "pfet_01v8", 1.0, 12, 100e-6, "2x mirror output to the buffer"),
+        Target("xout_dac", "pfet_01v8", 1.0, 12, 100e-6, "2x mirror output to the VGA pair"),
+        Target("xout_drv", "pfet_01v8", 1.0, 12, 100e-6, "2x mirror output to the driver"),
+        Target("xsense_copy", "pfet_01v8", 1.0, 12, 12.5e-6, "1:4 copy that arms the start-up"),
+    ],
+}
+
+
+def width(target):
+    """Width in um that carries the target current at the target gm/ID."""
+    point = gmid.point(target.device, target.length, target.gm_id)
+    return target.current / point["id_per_um"]
+
+
+def netlist_width(block, instance):
+    """Width of an instance in spice/BLOCK.sp, in um; subcircuit.instance reaches inside a helper subcircuit."""
+    text = (SPICE / f"{block}.sp").read_text()
+    scope, _, name = instance.rpartition(".")
+    if scope:
+        match = re.search(rf"(?ms)^\.subckt\s+{re.escape(scope)}\b(.*?)^\.ends", text)
+        if not match:
+            raise KeyError(f"spice/{block}.sp has no subcircuit {scope}")
+        text = match[1]
+    match = re.search(rf"(?im)^{re.escape(name)}\s.*?\bw=\{{?([0-9.]+)", text)
+    if not match:
+        raise KeyError(f"spice/{block}.sp has no instance {instance} with a width")
+    return float(match[1])
+
+
+def main():
+    print(f"{'block':10} {'device':18} {'model':14} {'L um':>6} {'gm/ID':>6} {'ID':>9} {'W um':>8} {'netlist':>8}  reason")
+    for block, targets in TARGETS.items():
+        for target in targets:
+            try:
+                drawn = f"{netlist_width(block, target.instance):8.2f}"
+            except (KeyError, FileNotFoundError) as error:
+                print(f"sizing: {error}", file=sys.stderr)
+                return 1
+            print(f"{block:10} {target.instance:18} {target.device:14} {target.length:6.2f} {target.gm_id:6.2f} "
+                  f"{target.current * 1e3:7.3f}mA {width(target):8.2f} {drawn}  {target.reason}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+"""S-parameters of the chain from two AC runs a state."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+from . import states
+from .waves import WaveError, read
+
+Z0 = 50.0
+CENTER_HZ = 2.45e9
+BAND_HZ = (2.4e9, 2.5e9)
+PORTS = ("v(rf_in)", "v(rf_out)")
+
+
+def data_file(folder, state, drive, sweep):
+    return Path(folder) / f"sp_{state}_{drive}_{sweep}.dat"
+
+
+def two_port(first, second):
+    """Network from the port voltages of two runs, each driven by 1 V (open circuit) behind Z0.
+
+    first holds (V1, V2) with port 1 driven, second the same with port 2 driven.
+    With a 1 V source behind Z0, the incident wave is 1/2, so Sii = 2 Vi - 1 and Sji = 2 Vj.
+    """
+    frequency, driven_one = first
+    other, driven_two = second
+    if len(frequency) != len(other) or np.any(np.abs(frequency - other) > 1e-3 * frequency):
+        raise WaveError("the two drives were not run at the same frequencies")
+    s = np.empty((len(frequency), 2, 2), dtype=complex)
+    s[:, 0, 0] = 2 * driven_one[0] - 1
+    s[:, 1, 0] = 2 * driven_one[1]
+    s[:, 0, 1] = 2 * driven_two[0]
+    s[:, 1, 1] = 2 * driven_two[1] - 1
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=Z0)
+
+
+def load(folder, state, sweep):
+    runs = []
+    for drive in (1, 2):
+        frequency, vectors = read(data_file(folder, state, drive, sweep), PORTS, complex_data=True)
+        runs.append((frequency, [vectors[name] for name in PORTS]))
+    return two_port(*runs)
+
+
+def mu(network):
+    """Edwards-Sinsky mu of each frequency point: the distance from the centre of the Smith chart
+    to the nearest output-plane unstable point."""
+    s = network.s
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def at_center(network):
+    frequency = network.f
+    index = int(np.argmin(np.abs(frequency - CENTER_HZ)))
+    if abs(frequency[index] - CENTER_HZ) > 1e6:
+        raise WaveError(f"the band sweep has no point at {CENTER_HZ / 1e9:g} GHz")
+    return network.s[index, 1, 0]
+
+
+def in_band(network):
+    inside = (network.f >= BAND_HZ[0] - 1) & (network.f <= BAND_HZ[1] + 1)
+    if inside.sum() < 3:
+        raise WaveError("the band sweep has fewer than three points from 2.4 to 2.5 GHz")
+    return network[inside]
+
+
+def figures(band, wide):
+    """The figures of the S-parameter rows from per-state networks (lists of 32)."""
+    if len(band) != states.STATES or len(wide) != states.STATES:
+        raise WaveError(f"need {states.STATES} states of each sweep")
+    gains = np.array([at_center(network) for network in band])
+    inside = [in_band(network) for network in band]
+    return {
+        "phase_rms_deg": states.phase_rms_deg(gains),
+        "gain_rms_db": states.gain_rms_db(gains),
+        "gain_mean_db": states.gain_mean_db(gains),
+        "s11_max_db": float(max(network.s_db[:, 0, 0].max() for network in inside)),
+        "s22_max_db": float(max(network.s_db[:, 1, 1].max() for network in inside)),
+        "mu_min": float(min(mu(network).min() for network in [*wide, *band])),
+    }, gains
+
+
+def state_table(gains):
+    errors = states.phase_error_deg(gains)
+    decibels = states.gain_db(gains)
+    phases = np.degrees(np.angle(gains / gains[0]))
+    rows = ["state  wa  wb  q1 q0  gain_db  phase_deg  phase_error_deg"]
+    for state in range(states.STATES):
+        wa, wb = states.weights(state)
+        quad1, quad0 = states.quadrant(state)
+        rows.append(f"{state:5d} {wa:3d} {wb:3d} {quad1:3d} {quad0:2d} {decibels[state]:8.2f} {phases[state]:10.2f} {errors[state]:12.2f}")
+    return "\n".join(rows)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Reduce the sparams bench's AC runs to its figures.")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    folder = Path(parser.parse_args().folder)
+    print(f"reading 128 AC runs in {folder}", flush=True)
+    try:
+        band = [load(folder, state, "band") for state in range(states.STATES)]
+        wide = [load(folder, state, "wide") for state in range(states.STATES)]
+        values, gains = figures(band, wide)
+    except (WaveError, ValueError) as error:
+        sys.exit(f"sparams: {error}")
+    table = state_table(gains)
+    (folder / "states.txt").write_text(table + "\n")
+    print(table)
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,93 @@
+"""Demodulation of transient runs against the input tone."""
+
+import numpy as np
+
+from .waves import WaveError
+
+FREQUENCY_HZ = 2.45e9
+SAMPLES_PER_PERIOD = 64
+
+
+def phasor(time, values, start, stop, frequency=FREQUENCY_HZ):
+    """Complex amplitude at the tone over the whole periods that fit in [start, stop]."""
+    period = 1 / frequency
+    periods = int(np.floor((stop - start) / period + 1e-9))
+    if periods < 1:
+        raise WaveError(f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns holds no whole period")
+    if start < time[0] - 1e-15 or start + periods * period > time[-1] + 1e-15:
+        raise WaveError(f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the run")
+    count = periods * SAMPLES_PER_PERIOD
+    grid = start + (np.arange(count) + 0.5) * period / SAMPLES_PER_PERIOD
+    sampled = np.interp(grid, time, values)
+    return 2 * np.mean(sampled * np.exp(-2j * np.pi * frequency * grid))
+
+
+def gain(time, output, source, start, stop, frequency=FREQUENCY_HZ):
+    """S21-like gain: twice the output phasor over the open-circuit source phasor, both into 50 ohm."""
+    reference = phasor(time, source, start, stop, frequency)
+    if abs(reference) == 0:
+        raise WaveError("the source tone is zero in the window")
+    return 2 * phasor(time, output, start, stop, frequency) / reference
+
+
+def state_gains(time, output, source, first_state_s, state_s, window_s, count=32):
+    """Gain of each state, taken over the last window_s of its slot."""
+    if window_s > state_s:
+        raise WaveError("the window is longer than a state")
+    gains = []
+    for state in range(count):
+        stop = first_state_s + (state + 1) * state_s
+        gains.append(gain(time, output, source, stop - window_s, stop))
+    return np.array(gains)
+
+
+def settle_time(time, output, source, event_s, final_s, gain_floor_db=-12.0, gain_db=0.5, phase_deg=3.0,
+                frequency=FREQUENCY_HZ):
+    """Time from event_s until the one-period gain stays within gain_db and phase_deg of its final value.
+
+    The final value is taken over the last final_s of the run, and must itself be above gain_floor_db:
+    a chain that is dead (stuck at zero current) settles at once onto a dead value, so no time is given
+    for it and WaveError is raised.
+    """
+    period = 1 / frequency
+    end = time[-1]
+    final = gain(time, output, source, end - final_s, end, frequency)
+    final_db = 20 * np.log10(abs(final)) if final != 0 else -np.inf
+    if not final_db > gain_floor_db:
+        raise WaveError(f"final gain {final_db:.1f} dB is below the {gain_floor_db:g} dB floor: the chain is not working")
+    stops = np.arange(event_s + period, end - final_s, period / 4)
+    if len(stops) == 0:
+        raise WaveError("no time between the event and the final window")
+    last_outside = event_s
+    for stop in stops:
+        value = gain(time, output, source, stop - period, stop, frequency)
+        if value == 0:
+            last_outside = stop
+            continue
+        off_db = abs(20 * np.log10(abs(value / final)))
+        off_deg = abs(np.degrees(np.angle(value / final)))
+        if off_db > gain_db or off_deg > phase_deg:
+            last_outside = stop
+    if last_outside >= stops[-1]:
+        raise WaveError("the output had not settled before the final window")
+    return last_outside - event_s
+
+
+def compression_point(input_dbm, output_dbm, drop_db=1.0, small_signal_points=3):
+    """Output power where the gain has fallen by drop_db from its small-signal value, interpolated."""
+    input_dbm = np.asarray(input_dbm, dtype=float)
+    output_dbm = np.asarray(output_dbm, dtype=float)
+    if len(input_dbm) != len(output_dbm) or len(input_dbm) <= small_signal_points:
+        raise WaveError("too few power steps")
+    if np.any(np.diff(input_dbm) <= 0):
+        raise WaveError("the input steps do not rise")
+    gains = output_dbm - input_dbm
+    small = gains[:small_signal_points].mean()
+    below = np.nonzero(gains <= small - drop_db)[0]
+    if len(below) == 0:
+        raise WaveError(f"the gain never fell by {drop_db:g} dB within the sweep")
+    index = below[0]
+    if index == 0:
+        raise WaveError("compressed from the first step")
+    fraction = (small - drop_db - gains[index - 1]) / (gains[index] - gains[index - 1])
+    return float(output_dbm[index - 1] + fraction * (output_dbm[index] - output_dbm[index - 1]))

@@ -1,0 +1,49 @@
+* constant-gm bias generator
+.subckt bias bias_en rf_en precharge ibuf idac idrv vdd vss
+
+* junctions: ad = as = 0.29 w, pd = ps = 2 (w/nf + 0.29) ceil(nf/2)
+* rf_en and precharge are not used here. The core and its three outputs run the same in keep-alive
+* and active, so the stage gate-bias lines never move, and the block has no filter of its own to bypass.
+
+* beta multiplier
+* gm/ID 14, L 1, 50 uA
+xm1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=6.96 as=6.96 pd=24.58 ps=24.58
+* four times xm1: gm of xm1 is set by the resistor alone
+xm2 vp vn vr vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=27.84 as=27.84 pd=98.32 ps=98.32
+xdegen vr vss vss sky130_fd_pr__res_high_po w=0.69 l=1.7
+* gm/ID 12, L 1, 50 uA; low VSG leaves xm2 in saturation at 1.62 V and -40 C
+xm3 vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 nf=4 ad=20.88 as=20.88 pd=73.16 ps=73.16
+xm4 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 nf=4 ad=20.88 as=20.88 pd=73.16 ps=73.16
+
+* reference outputs
+* twice xm4: 100 uA each
+xout_buf ibuf vp vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=1 nf=8 ad=41.76 as=41.76 pd=146.32 ps=146.32
+xout_dac idac vp vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=1 nf=8 ad=41.76 as=41.76 pd=146.32 ps=146.32
+xout_drv idrv vp vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=1 nf=8 ad=41.76 as=41.76 pd=146.32 ps=146.32
+
+* start-up
+* A 1:4 copy of the core current holds sense high while the core runs. With the core off,
+* sense falls and xinject feeds current into vn. The start-up holds no state, so it cannot
+* disarm whatever the order of supply and bias_en, and it only ever pushes towards the running point.
+xsense_copy sense vp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 nf=2 ad=5.22 as=5.22 pd=18.58 ps=18.58
+* two L 8 devices in series, the longest the models cover: a few uA against the copy's 10 uA
+xsense_load sense vdd sense_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsense_stack sense_stack vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* tens of uA into vn when sense is low
+xinject inject sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinject_enable vn enable_b inject vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* enable inverter
+xinv_p enable_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_n enable_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* deep-sleep clamps
+xcut_vp vp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcut_vn vn enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcut_buf ibuf enable_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcut_dac idac enable_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcut_drv idrv enable_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire estimate; the parent carries the long bias lines
+cwire_vp vp vss 20f
+.ends bias

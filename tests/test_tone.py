@@ -1,0 +1,80 @@
+"""Tone demodulation, settling and compression against signals with known answers."""
+
+import numpy as np
+import pytest
+
+from goldphase import tone
+from goldphase.waves import WaveError
+
+F0 = tone.FREQUENCY_HZ
+
+
+def uneven_time(stop, step=8e-12, seed=3):
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.3, 1.0, int(stop / step * 1.6)) * step
+    time = np.concatenate([[0], np.cumsum(steps)])
+    return time[time <= stop]
+
+
+def test_gain_magnitude_and_sign():
+    time = uneven_time(20e-9)
+    source = np.cos(2 * np.pi * F0 * time)
+    output = 0.25 * np.cos(2 * np.pi * F0 * time - np.radians(30))
+    value = tone.gain(time, output, source, 5e-9, 15e-9)
+    # 0.25 V into 50 ohm from a 1 V open-circuit source is S21 = 0.5
+    assert abs(value) == pytest.approx(0.5, rel=2e-3)
+    assert np.degrees(np.angle(value)) == pytest.approx(-30, abs=0.2)
+
+
+def test_state_gains_follow_the_schedule():
+    time = uneven_time(12e-9)
+    source = np.cos(2 * np.pi * F0 * time)
+    slot = np.clip(((time - 2e-9) // 2.5e-9).astype(int), 0, 3)
+    phases = np.radians(np.array([0, -11.25, -22.5, -33.75]))[slot]
+    output = 0.5 * np.cos(2 * np.pi * F0 * time + phases)
+    gains = tone.state_gains(time, output, source, 2e-9, 2.5e-9, 1.5e-9, count=4)
+    assert np.degrees(np.angle(gains / gains[0])) == pytest.approx([0, -11.25, -22.5, -33.75], abs=0.2)
+
+
+def test_window_outside_run_fails():
+    time = uneven_time(5e-9)
+    with pytest.raises(WaveError):
+        tone.gain(time, np.sin(time), np.cos(time), 4e-9, 8e-9)
+
+
+def envelope_wave(amplitude, stop=120e-9):
+    time = uneven_time(stop)
+    return time, amplitude(time) * np.cos(2 * np.pi * F0 * time), np.cos(2 * np.pi * F0 * time)
+
+
+def test_settle_time_of_known_envelope():
+    # 0.25 (1 - exp(-t / 10 ns)) after 20 ns reaches within 0.5 dB (0.944) after 2.88 tau
+    event, tau = 20e-9, 10e-9
+    time, output, source = envelope_wave(lambda t: 0.25 * (1 - np.exp(-np.maximum(t - event, 0) / tau)))
+    value = tone.settle_time(time, output, source, event, 10e-9)
+    assert value == pytest.approx(-tau * np.log(1 - 10 ** (-0.5 / 20)), abs=1e-9)
+
+
+def test_dead_chain_gives_no_time():
+    time, output, source = envelope_wave(lambda t: np.full_like(t, 1e-3))
+    with pytest.raises(WaveError, match="floor"):
+        tone.settle_time(time, output, source, 20e-9, 10e-9)
+
+
+def test_unsettled_chain_gives_no_time():
+    time, output, source = envelope_wave(lambda t: 0.25 * (1 + 0.5 * (t > 100e-9)))
+    with pytest.raises(WaveError):
+        tone.settle_time(time, output, source, 20e-9, 25e-9)
+
+
+def test_compression_point():
+    # 10 dB of gain that compresses by exactly 1 dB at +2 dBm input, so output P1dB is +11 dBm
+    inputs = np.arange(-20.0, 6.0, 1.0)
+    outputs = inputs + 10 - np.clip((inputs + 2) / 4, 0, None) ** 2 * 1.0
+    assert tone.compression_point(inputs, outputs) == pytest.approx(11.0, abs=0.05)
+
+
+def test_compression_never_reached_fails():
+    inputs = np.arange(-20.0, 0.0, 1.0)
+    with pytest.raises(WaveError):
+        tone.compression_point(inputs, inputs + 10)
