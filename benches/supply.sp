@@ -3,11 +3,7 @@ goldphase supply current in each mode
 .include ../spice/goldphase.sp
 
 * active from the start, keep-alive at 200 ns, deep sleep at 400 ns
-.param period=20n
 .param to_keepalive=200.3n to_sleep=400.3n stop=1000n
-
-vclock clock 0 pulse(0 {vdd} 0 0.2n 0.2n 9.8n {period})
-rclock clock 0 100k
 
 vsupply vdd 0 {vdd}
 vbias_en bias_en 0 pwl(0 {vdd} {to_sleep} {vdd} {to_sleep + 0.2n} 0)

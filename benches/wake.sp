@@ -15,9 +15,9 @@ goldphase wake from keep-alive to active
 .csparam ready={ready}
 .csparam final_window={final_window}
 
-* 50 MHz clock and mode pin, 0.2 ns edges, loaded by the sequencer's input estimate
-vclock clock 0 pulse(0 {vdd} 0 0.2n 0.2n 9.8n {period})
-rclock clock 0 100k
+* mode pin, 0.2 ns edge, loaded by the sequencer's input estimate
+* The clock itself is left out until the sequencer is on VDD: an unloaded pulse source
+* here made ngspice stop with a timestep too small at its falling edges.
 vmode mode1 0 pwl(0 0 {mode_change} 0 {mode_change + 0.2n} {vdd})
 rmode mode1 0 100k
 
