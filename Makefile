@@ -5,20 +5,28 @@ CONFIG := signoff/goldphase.toml
 CORNER ?= tt
 BENCH ?= sparams
 
-.PHONY: main check gmid sizing bench signoff clean
+.PHONY: main check deps gmid sizing bench signoff clean
 
 # Run the whole chain at typical and print the 32-state table
-main: gmid
-	signoff sim $(CONFIG) sparams --corner tt
+main: deps gmid
+	signoff sim $(CONFIG) sparams --corner tt --samples 0
+	cat build/signoff/goldphase.sim.sparams/spec/sparams/tt/states.txt
 
 # Run the measurement tests
-check:
+check: deps gmid
 	$(PYTHON) -m pytest -v tests
+
+# Install the Python packages that the project imports
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
 
 # Sweep the kit's MOSFETs into gm/ID tables
 gmid: build/gmid/nfet_01v8.csv
 
-build/gmid/nfet_01v8.csv: goldphase/gmid.py
+build/gmid/nfet_01v8.csv: goldphase/gmid.py build/deps.stamp
 	$(PYTHON) -m goldphase.gmid
 
 # Print each block's sizes from its gm/ID targets
@@ -30,7 +38,7 @@ bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run the whole sign-off
-signoff: gmid
+signoff: deps gmid
 	signoff run $(CONFIG)
 
 clean:

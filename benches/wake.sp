@@ -47,7 +47,7 @@ rload rf_out 0 50
 xdut rf_in rf_out quad1 quad0 wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 bias_en rf_en precharge vdd 0 goldphase
 
 .save v(rf_out) v(source)
-.tran 4p {stop} 0 8p
+.tran 4p {stop} 0 5p
 
 .control
 set wr_singlescale

@@ -22,6 +22,14 @@ class Target:
 
 # Instances inside a block's own subcircuits are named subcircuit.instance.
 TARGETS = {
+    "vga_pair": [
+        Target("vga_unit.xtail", "nfet_01v8", 0.5, 8, 0.8e-3, "unit tail, long for matching, 8x the reference"),
+        Target("vga_unit.xpair_p", "nfet_01v8_lvt", 0.15, 13, 0.4e-3, "unit pair side, low VT for headroom at 1.62 V"),
+        Target("vga_unit.xsteer_p_on", "nfet_01v8_lvt", 0.15, 12, 0.4e-3, "steering cascode"),
+        Target("vga_pair.xreference", "nfet_01v8", 0.5, 8, 0.1e-3, "diode on the 100 uA reference, tail density"),
+        Target("vga_pair.xreplica_tail", "nfet_01v8", 0.5, 8, 0.4e-3, "half-unit replica that sets the pair gate bias"),
+        Target("vga_pair.xreplica_pair", "nfet_01v8_lvt", 0.15, 13, 0.4e-3, "replica of one pair side"),
+    ],
     "buffer": [
         Target("xcs", "nfet_01v8", 0.15, 10.75, 8e-3, "gm near 80 mS for +6 dB into 25 ohm"),
         Target("xcas", "nfet_01v8", 0.15, 10.75, 8e-3, "cascode as wide as the input device"),
@@ -66,7 +74,7 @@ def netlist_width(block, instance):
 
 
 def main():
-    print(f"{'block':10} {'device':18} {'model':14} {'L um':>6} {'gm/ID':>6} {'ID':>9} {'W um':>8} {'netlist':>8}  reason")
+    print(f"{'block':10} {'device':24} {'model':14} {'L um':>6} {'gm/ID':>6} {'ID':>9} {'W um':>8} {'netlist':>8}  reason")
     for block, targets in TARGETS.items():
         for target in targets:
             try:
@@ -74,7 +82,7 @@ def main():
             except (KeyError, FileNotFoundError) as error:
                 print(f"sizing: {error}", file=sys.stderr)
                 return 1
-            print(f"{block:10} {target.instance:18} {target.device:14} {target.length:6.2f} {target.gm_id:6.2f} "
+            print(f"{block:10} {target.instance:24} {target.device:14} {target.length:6.2f} {target.gm_id:6.2f} "
                   f"{target.current * 1e3:7.3f}mA {width(target):8.2f} {drawn}  {target.reason}")
     return 0
 

@@ -1,0 +1,85 @@
+Design notes
+============
+
+Each entry is a failure met while the first transistor-level chain was
+built, with its cause and the fix that was taken.
+
+Blocks
+------
+
+Start-up locked near zero at ss_cold
+   The first start-up injected current from the PMOS gate line into the
+   NMOS gate line, gated by an NMOS that sensed the NMOS gate. At ss_cold the
+   running NMOS gate voltage (0.72 V) stayed below that sensor's threshold,
+   so the injector never let go and the references settled at 2.9 uA. The
+   start-up now senses a 1:4 PMOS copy of the core current and only feeds
+   current into the NMOS gate line, so it holds no state and cannot disarm.
+
+NaN operating point in deep sleep at ss_cold
+   A 20 um long NMOS in the start-up pull-down lies outside the model's
+   length range. It was replaced by two 8 um devices in series.
+
+Bias bench currents rang between samples
+   Trapezoidal integration made the ammeter currents jump by 3.5% from one
+   step to the next. The bias bench uses Gear integration.
+
+Start 2 of the bias bench read 1.28 us
+   The charge kick of precharge broke the 1% band at the end of the start
+   wait. The window of start 2 now ends before precharge, and the precharge
+   and rf_en steps are judged by ``deep_wake_error_pct`` instead.
+
+VGA input match
+   S11 at the VGA pins was -12.9 dB because each input carries 0.6 to
+   0.85 pF, about twice the gm/ID table's Cgg (the table leaves out overlap
+   and fringe capacitance). A 5 nH shunt inductor from each input to the
+   gate-bias node tunes it out, for -30 dB at tt.
+
+VGA leakage in deep sleep
+   pfet_01v8 at L = 0.15 um leaks about 44 nA/um at ff_hot, which put the
+   VGA bit drivers at 4.3 uA. Every logic PMOS in the VGA pair is now
+   pfet_01v8_hvt, and the pair draws 9.7 nA there.
+
+VGA pass-gate pins
+   A pass gate in the bit driver had its pins in the wrong order, so its
+   output floated, the operating point fell into gmin stepping and deep
+   sleep read 7.1 uA. The pin order was corrected.
+
+Both steering cascodes off during a code change
+   An extra inverter on one steering path, with a weak hvt pull-up, let both
+   cascodes of a unit turn off for a moment, so the unit drain fell to
+   0.15 V and the DAC reference moved 0.7%. A pass gate now matches the
+   inverter delay and the output inverters are skewed to rise fast.
+
+VGA gate bias settled in 155 ns at ss_cold
+   The 20 pF of input DC blocks also hang on the gate-bias node. Its
+   decoupling was cut from 8 pF to 5 pF, which gives 144 ns against the
+   150 ns that every bias filter must meet.
+
+SPDT series switches
+   Series switches of 200 um lost 0.77 dB at ss_cold. At 150 um they lose
+   0.70 dB, inside the 0.8 dB budget.
+
+Kit and tools
+-------------
+
+A cell named inductor
+   signoff takes a cell called ``inductor`` for a kit device (the pattern
+   that names the IHP kit's inductors). It scaled a literal ``l=2.297n`` on
+   such an instance by 1e6 and did not bring the cell in under a parent,
+   so every chain bench failed with an unknown subcircuit. The cell is
+   named ``lumped_inductor``, which signoff treats as one of the project's
+   own cells.
+
+MIM capacitors ignore mult
+   The kit's cap_mim_m3_1 model leaves ``mult`` out of its capacitance, so
+   two 20 um plates with mult=2 gave the capacitance of one. Every MIM here
+   is one plate of the size needed, and the supply decoupling is four
+   separate plates.
+
+Timestep too small in the wake bench
+   With ``.tran 4p stop 0 8p``, ngspice stopped with a timestep of 1e-23 s
+   at a source breakpoint (the falling edges of an unloaded clock source,
+   and at the stop time), while the same circuit ran to the end with other
+   step settings. The wake bench uses a 5 ps maximum step, and the clock
+   source was left out of the wake and supply benches until the sequencer
+   is there to load it.
