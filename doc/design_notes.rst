@@ -83,3 +83,11 @@ Timestep too small in the wake bench
    step settings. The wake bench uses a 5 ps maximum step, and the clock
    source was left out of the wake and supply benches until the sequencer
    is there to load it.
+
+Run time
+--------
+
+``.ci/run`` in a clean clone of commit a03462b took 849 s on this 8-core
+machine, of which the whole ``signoff run signoff/goldphase.toml`` took
+822 s (the spec check 745 s, the planted fault 76 s). The function bench is
+the longest single run, about 4.5 minutes a corner on one thread.

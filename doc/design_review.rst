@@ -29,7 +29,7 @@ Plan findings
      - Bench ``hybrids`` (three hybrids alone with kit terminations, ideal
        weights, 32-state RMS), row ``hybrids_phase_error_rms``, and
        ``sparams.phase_rms_deg`` and ``function.phase_rms_deg`` at ff_cold
-       and ss_cold. RESULT_1
+       and ss_cold. In the signoff run of .ci/run on commit a03462b: the hybrids alone give 0.91 deg at tt and 2.07 deg at ss_cold, over the 1.8 deg budget (pending); the chain gives 2.93 deg (sparams) and 3.15 deg (function) at ss_cold, and 1.08 and 1.05 deg at ff_cold.
    * - 2
      - A low-pass interpolator would join VDD-biased VGA outputs to the
        terminations through inductors and draw tens of milliamperes, or put
@@ -40,7 +40,7 @@ Plan findings
        return to VDD.
      - Bench ``dcplan`` (DC level of every passive RF node and SPDT throw,
        current in each termination), rows ``dcplan_rf_nodes`` and
-       ``dcplan_terminations``, and ``supply.active_mw`` at tt. RESULT_2
+       ``dcplan_terminations``, and ``supply.active_mw`` at tt. In the signoff run of .ci/run on commit a03462b: every passive RF node within 6e-11 mV of 0 V and every termination under 2e-9 uA at all five corners; 80.3 mW at tt. The printout was run in active mode only, not in keep-alive.
    * - 3
      - A model that cascades block gains taken between ideal 50 ohm ports
        cannot see the termination corner, and misses the chain by 2.9 deg.
@@ -66,14 +66,14 @@ Plan findings
      - ``bias.startup_us`` is the worst of three starts: supply ramp,
        bias_en after deep sleep, and bias_en again one clock after it fell
        mid-start.
-     - Bench ``bias`` at every corner. RESULT_5
+     - Bench ``bias`` at every corner. In the signoff run of .ci/run on commit a03462b: 0.14 to 0.28 us, worst at ss_cold. With the core forced to zero at tt the bench printed no figure (a scratch run, not kept as a row).
    * - 6
      - Timed from rf_en, a chain that settles 85 ns after rf_en passes, yet
        wakes 105 ns after the mode pin.
      - high
      - ``wake_ns`` is timed from the mode pin, changed 0.5 ns after a clock
        edge, with rf_en and precharge one clock period later.
-     - Bench ``wake`` at every corner. RESULT_6
+     - Bench ``wake`` at every corner. In the signoff run of .ci/run on commit a03462b: 37.4 to 44.8 ns from the mode pin, worst at ss_cold.
    * - 7
      - A chain stuck in its zero-current state settles at once onto a dead
        final value and passes the wake and power rows.
@@ -82,7 +82,7 @@ Plan findings
        floor (gain above -12 dB, bias core current within 30% of design)
        and prints no figure when it fails.
      - tests/test_tone.py and tests/test_wake_case.py, the latter on a
-       dead-chain wake waveform recorded in tests/cases. RESULT_7
+       dead-chain wake waveform recorded in tests/cases. Both tests pass in make check. The dead-chain case is a wake run at tt with bias_en held low; its final gain is -144 dB and the measurement refuses it. The nodeset run named in the plan was not made, because the start-up pulls the core out of a nodeset; the held-low bias_en stands in for it.
    * - 8
      - After deep sleep, stage gate and filter nodes recharge through
        res_high_po. A 500 ns filter is still 25% off at 1 us, unseen by a
@@ -92,12 +92,12 @@ Plan findings
        is pulsed over the last cycles of the start wait, and the bias bench
        carries the stage bias networks.
      - ``bias.deep_wake_error_pct`` at every corner, stage networks
-       attached. RESULT_8
+       attached. In the signoff run of .ci/run on commit a03462b: at most 1.5e-5 % (ss_cold), with buffer, driver and VGA pair attached. Settling of each filter without precharge was estimated (about 30 ns time constant, 1% in 140 ns for the buffer and driver) and measured on the VGA gate bias from an ideal current step (144 ns at ss_cold), not as a row.
    * - 9
      - The gain table's rows add to +3.4 dB, not the -0.6 dB it stated.
      - medium
      - Table corrected to +4.0 dB.
-     - ``sparams.gain_mean_db`` at tt. RESULT_9
+     - ``sparams.gain_mean_db`` at tt. In the signoff run of .ci/run on commit a03462b: +3.36 dB at tt, inside the expected +3 to +4 dB; 0.58 dB at ss_cold is the lowest corner.
 
 Second review of the plan
 -------------------------

@@ -41,7 +41,7 @@ bias (constant gm, start-up, keep-alive, deep sleep) feeds the buffer, the VGA p
 | rf_in, rf_out | 50 ohm RF ports, DC-free |
 | quad1, quad0 | quadrant bits: quad0 selects Q at the input, quad1 selects side n at the output |
 | wa3..wa0, wb3..wb0 | DAC words of VGA A and VGA B |
-| bias_en, rf_en | mode: 00 deep sleep, 10 keep-alive (bias_en high), 11 active |
+| bias_en, rf_en | mode: bias_en low is deep sleep, bias_en high with rf_en low is keep-alive, both high is active |
 | precharge | closes the bias-filter bypass switches while the stages turn on |
 | vdd, vss | 1.62 to 1.98 V supply |
 
@@ -53,10 +53,40 @@ state 0 by 11.25 k degrees. Rounding alone leaves 0.35 deg RMS phase error and
 ## Results at typical
 
 These figures come from the transistor schematic (no layout is drawn yet), from the
-`signoff run signoff/goldphase.toml` RUN_NAME, at tt (1.8 V, 27 C). The limits are the
+`signoff run signoff/goldphase.toml` that `.ci/run` made in a clean clone of commit a03462b
+on 2026-12-20, at tt (1.8 V, 27 C). The limits are the
 specification's. Figures at every corner are in doc/results.md.
 
-RESULTS_TABLE
+| row | figure | limit | tt |
+|---|---|---|---|
+| RMS phase error, 32 states at 2.45 GHz | sparams.phase_rms_deg | 5 deg max | 1.26 deg |
+| RMS gain error about the mean | sparams.gain_rms_db | 1.5 dB max | 0.25 dB |
+| S11, every state, 2.4 to 2.5 GHz | sparams.s11_max_db | -10 dB max | -14.1 dB |
+| S22, every state, 2.4 to 2.5 GHz | sparams.s22_max_db | -10 dB max | -27.0 dB |
+| mean gain | sparams.gain_mean_db | -12 dB min | +3.36 dB |
+| least mu, 0.05 to 10 GHz | sparams.mu_min | 1 min | 1.007 |
+| RMS phase error, worst of 10 mismatch samples | sparams.phase_rms_deg | 5 deg max | 2.16 deg |
+| RMS gain error, worst of 10 mismatch samples | sparams.gain_rms_db | 1.5 dB max | 0.37 dB |
+| RMS phase error in the time domain (function_typical, function) | function.phase_rms_deg | 5 deg max | 1.30 deg |
+| wake from keep-alive, from the mode pin | wake.wake_ns | 100 ns max | 41.3 ns |
+| active power | supply.active_mw | 115 mW max | 80.3 mW |
+| keep-alive current (reported) | supply.keepalive_ma | none | 0.79 mA |
+| deep-sleep current (row at ff_hot only) | supply.sleep_ua | 10 uA max | 1.10 uA at ff_hot, without the sequencer |
+| bias start-up, worst of three starts | bias.startup_us | 5 us max | 0.18 us |
+| bias-node error 1 us after deep sleep (stretch) | bias.deep_wake_error_pct | 1 % max | 6e-10 % |
+| output P1dB, maximum-gain state (stretch) | p1db.out_p1db_dbm | -6 dBm min | -6.05 dBm, missed |
+| model against transistors | model.phase_rms_delta_deg | 1.5 deg max | not built |
+| sequencer bench, reset test, slack and routing | logic.*, flow.* | see the lock | not built |
+| three hybrids alone, ideal chain (own row) | hybrids.phase_rms_differential_deg | 1.8 deg max | 0.91 deg (2.07 deg at ss_cold, missed) |
+| DC on passive RF nodes (own row) | dcplan.rf_node_max_mv | 1 mV max | 4e-11 mV |
+| DC in terminations (own row) | dcplan.termination_max_ua | 20 uA max | 1e-9 uA |
+| settling ahead of ready (own row) | wake.ready_margin_ns | 0 ns min | 38.5 ns |
+
+The run ended SIGNOFF OPEN: every transistor row of the specification is met at all
+five corners, and what is open is listed in signoff/pending (the model, the sequencer
+and its flow, the vga_pair layout, the datasheet, three planted faults, and the
+hybrids' own row at ss_cold). One planted circuit fault (the I and Q throws of the
+input SPDT swapped) makes the phase-error row fail in signoff's faults check.
 
 ## Set-up
 
