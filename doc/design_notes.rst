@@ -28,6 +28,15 @@ Start 2 of the bias bench read 1.28 us
    wait. The window of start 2 now ends before precharge, and the precharge
    and rf_en steps are judged by ``deep_wake_error_pct`` instead.
 
+Bias bench floor
+   The plan asks a settling bench to refuse a bias core current more than
+   30% from its design value. The constant-gm references run from 0.70
+   times (ss_cold) to 1.40 times (ff_hot) of their 100 uA at tt by design,
+   so a 30% window about 100 uA would refuse working corners. The bias bench
+   prints no figure unless every reference ends between 50 and 200 uA, which
+   still refuses the zero-current state (about 3 uA with the core forced
+   off at tt).
+
 VGA input match
    S11 at the VGA pins was -12.9 dB because each input carries 0.6 to
    0.85 pF, about twice the gm/ID table's Cgg (the table leaves out overlap
