@@ -18,16 +18,7 @@ vrf_en rf_en 0 {vdd}
 vprecharge precharge 0 0
 
 * state 4 (wa = wb = 11), the largest weight vector
-vquad1 quad1 0 0
-vquad0 quad0 0 0
-vwa3 wa3 0 {vdd}
-vwa2 wa2 0 0
-vwa1 wa1 0 {vdd}
-vwa0 wa0 0 {vdd}
-vwb3 wb3 0 {vdd}
-vwb2 wb2 0 0
-vwb1 wb1 0 {vdd}
-vwb0 wb0 0 {vdd}
+.include state4_pins.inc
 
 bsource source 0 v = {start_amplitude}*pow(10, {step_db}*level(time)/20)*sin(1.5393804e10*time)
 rsource source rf_in 50

@@ -11,16 +11,7 @@ vrf_en rf_en 0 pwl(0 {vdd} {to_keepalive} {vdd} {to_keepalive + 0.2n} 0)
 vprecharge precharge 0 0
 
 * state 4 (wa = wb = 11, quadrant 0)
-vquad1 quad1 0 0
-vquad0 quad0 0 0
-vwa3 wa3 0 {vdd}
-vwa2 wa2 0 0
-vwa1 wa1 0 {vdd}
-vwa0 wa0 0 {vdd}
-vwb3 wb3 0 {vdd}
-vwb2 wb2 0 0
-vwb1 wb1 0 {vdd}
-vwb0 wb0 0 {vdd}
+.include state4_pins.inc
 
 * no tone: the stages are class A, so the RF level does not move the supply current
 rsource rf_in 0 50

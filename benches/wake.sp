@@ -28,16 +28,7 @@ vrf_en rf_en 0 pwl(0 0 {rf_on} 0 {rf_on + 0.2n} {vdd})
 vprecharge precharge 0 pwl(0 0 {rf_on} 0 {rf_on + 0.2n} {vdd} {precharge_off} {vdd} {precharge_off + 0.2n} 0)
 
 * state 4 (wa = wb = 11, quadrant 0)
-vquad1 quad1 0 0
-vquad0 quad0 0 0
-vwa3 wa3 0 {vdd}
-vwa2 wa2 0 0
-vwa1 wa1 0 {vdd}
-vwa0 wa0 0 {vdd}
-vwb3 wb3 0 {vdd}
-vwb2 wb2 0 0
-vwb1 wb1 0 {vdd}
-vwb0 wb0 0 {vdd}
+.include state4_pins.inc
 
 * -20 dBm tone from 50 ohm, 50 ohm load
 vsource source 0 sin(0 63.2m 2.45e9)
