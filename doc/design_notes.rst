@@ -93,6 +93,18 @@ Timestep too small in the wake bench
    source was left out of the wake and supply benches until the sequencer
    is there to load it.
 
+Terminations named as plain resistors
+   The first top level named its res_generic_po terminations ``rsplit_iso``
+   and the like. ngspice reads an instance that starts with r as a plain
+   resistor, so the kit subcircuit's parameters were refused and the chain
+   did not load. The terminations are ``xterm_*`` instances.
+
+State vectors lost in the sparams loop
+   The sparams deck first computed the state's pin levels in the plot of the
+   previous analysis, and each new AC run made a new plot current, so the
+   vectors vanished and the pins were never set. The loop now works out the
+   pin levels in the const plot before each run.
+
 Run time
 --------
 
