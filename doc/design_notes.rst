@@ -111,4 +111,6 @@ Run time
 ``.ci/run`` in a clean clone of commit a03462b took 849 s on this 8-core
 machine, of which the whole ``signoff run signoff/goldphase.toml`` took
 822 s (the spec check 745 s, the planted fault 76 s). The function bench is
-the longest single run, about 4.5 minutes a corner on one thread.
+the longest single run, about 4.5 minutes a corner on one thread. A second
+``.ci/run`` in a clean clone of commit 6471204 took 955 s (signoff 927 s)
+and gave the same figures to the last printed digit.
