@@ -34,7 +34,9 @@ rring_p ring_p 0 50
 rring_n ring_n 0 50
 xblock_vga_p ring_p vga_in_p sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xblock_vga_n ring_n vga_in_n sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xvga vga_in_p vga_in_n a_p a_n b_p b_n vdd 0 vdd vdd vdd 0 vdd vdd idac rf_en vdd 0 vga_pair
+xvga vga_in_p vga_in_n a_p a_n b_p b_n vdd 0 vdd vdd vdd 0 vdd vdd idac rf_en vga_gate_bias vdd 0 vga_pair
+xtune_vga_p vga_in_p vga_gate_bias lumped_inductor l=5n
+xtune_vga_n vga_in_n vga_gate_bias lumped_inductor l=5n
 
 * interpolator shunt inductors carry the VGA current
 xshunt_a_p a_p vdd lumped_inductor l=1.345n
@@ -50,7 +52,7 @@ xblock_out driver_out rf_out sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 rload rf_out 0 50
 
 .save v(xbias.vr) i(vsense_buf) i(vsense_dac) i(vsense_drv)
-.save v(ibuf) v(idac) v(idrv) v(xbuffer.gbias) v(xdriver.gbias) v(xvga.gate_bias)
+.save v(ibuf) v(idac) v(idrv) v(xbuffer.gbias) v(xdriver.gbias) v(vga_gate_bias)
 
 * Use Gear integration, because trapezoidal ringing shows up in the ammeter currents.
 .options method=gear
@@ -99,7 +101,7 @@ end
 let at_1us = mean(time le 5u) * length(time) - 1
 let at_active = mean(time le 6.4u) * length(time) - 1
 let wake_error = 0
-foreach node v(xbuffer.gbias) v(xdriver.gbias) v(xvga.gate_bias) v(ibuf) v(idac) v(idrv)
+foreach node v(xbuffer.gbias) v(xdriver.gbias) v(vga_gate_bias) v(ibuf) v(idac) v(idrv)
   let wave = $node
   let final = wave[at_active]
   let error = 100 * abs(wave[at_1us] - final) / abs(final)

@@ -22,7 +22,13 @@ xterm_ring_sum ring_sum vss sky130_fd_pr__res_generic_po w=2 l=2.017
 * weighting, both VGAs on the ring outputs
 xblock_vga_p ring_p vga_in_p sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xblock_vga_n ring_n vga_in_n sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xvga vga_in_p vga_in_n a_p a_n b_p b_n wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 idac rf_en vdd vss vga_pair
+xvga vga_in_p vga_in_n a_p a_n b_p b_n wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 idac rf_en vga_gate_bias vdd vss vga_pair
+
+* tune out the 30 gates on each VGA input
+* About 0.85 pF hangs on each input at 2.45 GHz, twice the gm/ID table's cgg,
+* because the table leaves out overlap and fringe capacitance.
+xtune_vga_p vga_in_p vga_gate_bias lumped_inductor l=5n
+xtune_vga_n vga_in_n vga_gate_bias lumped_inductor l=5n
 
 * interpolators: A on p1, B on p4, output p3, spare p2 on 50 ohm
 xinterp_p a_p interp_p_spare interp_p b_p vdd vss hybrid90_hp

@@ -49,13 +49,9 @@ xon_p steer_on on_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w={3*fanout} l=0.15 nf=1
 xon_n steer_on on_n vss vss sky130_fd_pr__nfet_01v8 w={0.42*fanout} l=0.25 nf=1 ad={0.122*fanout} as={0.122*fanout} pd={2*(0.42*fanout+0.29)} ps={2*(0.42*fanout+0.29)}
 xoff_p steer_off off_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w={3*fanout} l=0.15 nf=1 ad={0.87*fanout} as={0.87*fanout} pd={2*(3*fanout+0.29)} ps={2*(3*fanout+0.29)}
 xoff_n steer_off off_n vss vss sky130_fd_pr__nfet_01v8 w={0.42*fanout} l=0.25 nf=1 ad={0.122*fanout} as={0.122*fanout} pd={2*(0.42*fanout+0.29)} ps={2*(0.42*fanout+0.29)}
-
-* wire estimate, steering gate line over the group
-cwire_on steer_on vss {5f*fanout}
-cwire_off steer_off vss {5f*fanout}
 .ends vga_bit_driver
 
-.subckt vga_pair in_p in_n a_p a_n b_p b_n wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 idac rf_en vdd vss
+.subckt vga_pair in_p in_n a_p a_n b_p b_n wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 idac rf_en gate_bias vdd vss
 
 * tail mirror reference, one eighth of a tail
 xreference idac idac vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -77,12 +73,6 @@ xbias_decouple gate_bias vss sky130_fd_pr__cap_mim_m3_1 w=49.7 l=49.7
 * input terminations to the gate bias, 50 ohm at tt
 xterm_p in_p gate_bias sky130_fd_pr__res_generic_po w=2 l=2.017
 xterm_n in_n gate_bias sky130_fd_pr__res_generic_po w=2 l=2.017
-
-* tune out the 30 gates on each input
-* About 0.85 pF hangs on each input at 2.45 GHz, twice the gm/ID table's cgg,
-* because the table leaves out overlap and fringe capacitance.
-xtune_p in_p gate_bias lumped_inductor l=5n
-xtune_n in_n gate_bias lumped_inductor l=5n
 
 * output back terminations, 50 ohm at tt
 xback_a_p a_p vdd sky130_fd_pr__res_generic_po w=2 l=2.017
@@ -141,14 +131,4 @@ xunit_b3_4 in_p in_n b_p b_n on_b3 off_b3 idac vdd vss vga_unit
 xunit_b3_5 in_p in_n b_p b_n on_b3 off_b3 idac vdd vss vga_unit
 xunit_b3_6 in_p in_n b_p b_n on_b3 off_b3 idac vdd vss vga_unit
 xunit_b3_7 in_p in_n b_p b_n on_b3 off_b3 idac vdd vss vga_unit
-
-* wire estimates, nets that span the 30-unit array
-cwire_in_p in_p vss 30f
-cwire_in_n in_n vss 30f
-cwire_a_p a_p vss 20f
-cwire_a_n a_n vss 20f
-cwire_b_p b_p vss 20f
-cwire_b_n b_n vss 20f
-cwire_idac idac vss 40f
-cwire_gate_bias gate_bias vss 20f
 .ends vga_pair
