@@ -5,7 +5,7 @@ CONFIG := signoff/goldphase.toml
 CORNER ?= tt
 BENCH ?= sparams
 
-.PHONY: main check deps gmid sizing bench signoff clean
+.PHONY: main check deps gmid sizing bench signoff layout clean
 
 # Run the whole chain at typical and print the 32-state table
 main: deps gmid
@@ -36,6 +36,13 @@ sizing: gmid
 # Run one bench at one corner, for example make bench BENCH=wake CORNER=ss_cold
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Draw the VGA pair from the kit's device generators
+layout: build/gds/vga_pair.gds
+
+build/gds/vga_pair.gds: layout/vga_pair.py layout/devices.tcl build/deps.stamp
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl
+	$(PYTHON) layout/vga_pair.py
 
 # Run the whole sign-off
 signoff: deps gmid

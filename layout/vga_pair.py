@@ -1,0 +1,572 @@
+# VGA pair layout
+
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+DEVICES = Path("build/gds/devices")
+OUTPUT = Path("build/gds/vga_pair.gds")
+
+DIFF, TAP, POLY, LICON, LI, MCON = (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44)
+M1, VIA1, M2, VIA2, M3, VIA3, M4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+NWELL, NSDM, PSDM = (64, 20), (93, 44), (94, 20)
+LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16)}
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(cell, layer, text, x, y, width=0.3):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+    box(cell, PIN[layer], x - width / 2, y - width / 2, x + width / 2, y + width / 2)
+
+
+# Via stacks and wires
+
+def via1(cell, x, y, m1=(0.26, 0.32)):
+    box(cell, M1, x - m1[0] / 2, y - m1[1] / 2, x + m1[0] / 2, y + m1[1] / 2)
+    square(cell, VIA1, x, y, 0.15)
+
+
+def via2(cell, x, y):
+    square(cell, M2, x, y, 0.4)
+    square(cell, VIA2, x, y, 0.2)
+    square(cell, M3, x, y, 0.4)
+
+
+def stack13(cell, x, y):
+    via1(cell, x, y, (0.32, 0.32))
+    via2(cell, x, y)
+
+
+def riser(cell, x, y0, y1):
+    """m3 line from a via2 at (x, y0) to one at (x, y1)"""
+    via2(cell, x, y0)
+    via2(cell, x, y1)
+    box(cell, M3, x - 0.2, min(y0, y1) - 0.2, x + 0.2, max(y0, y1) + 0.2)
+
+
+def track(cell, y, x0, x1, width=0.4, layer=M2):
+    box(cell, layer, min(x0, x1) - 0.25, y - width / 2, max(x0, x1) + 0.25, y + width / 2)
+
+
+def ptap_row(cell, x0, x1, y):
+    """substrate tap strip centred on y, with its li strip"""
+    box(cell, PSDM, x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
+    box(cell, TAP, x0, y - 0.205, x1, y + 0.205)
+    box(cell, LI, x0, y - 0.085, x1, y + 0.085)
+    count = int((x1 - x0 - 0.34) / 0.51) + 1
+    start = (x0 + x1) / 2 - (count - 1) * 0.51 / 2
+    for index in range(count):
+        square(cell, LICON, start + index * 0.51, y, 0.17)
+
+
+def ntap_row(cell, x0, x1, y):
+    box(cell, NSDM, x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
+    box(cell, TAP, x0, y - 0.205, x1, y + 0.205)
+    box(cell, LI, x0, y - 0.085, x1, y + 0.085)
+    count = int((x1 - x0 - 0.34) / 0.51) + 1
+    start = (x0 + x1) / 2 - (count - 1) * 0.51 / 2
+    for index in range(count):
+        square(cell, LICON, start + index * 0.51, y, 0.17)
+
+
+def tap_tie(cell, x, y):
+    """mcon from a tap strip's li up to a short m1 pad"""
+    square(cell, MCON, x, y, 0.17)
+    box(cell, M1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+
+# Device cells from the kit's generators
+
+class Device:
+    def __init__(self, library, name):
+        self.cell = next(c for c in library.cells if c.name == name)
+        flat = self.cell.copy(name + "_flat").flatten()
+        rects = {}
+        for polygon in flat.polygons:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            rects.setdefault((polygon.layer, polygon.datatype), []).append((x0, y0, x1, y1))
+        self.rects = rects
+        if DIFF in rects:
+            x0, y0, x1, y1 = rects[DIFF][0]
+            self.diff = (x0, y0, x1, y1)
+            self.stripes = sorted((a + c) / 2 for a, b, c, d in rects[M1]
+                                  if abs(b - y0) < 0.03 and abs(d - y1) < 0.03)
+            self.top_pads = sorted(r for r in rects[M1] if r[1] > y1 + 0.05)
+            self.bottom_pads = sorted(r for r in rects[M1] if r[3] < y0 - 0.05)
+            self.fingers = len(self.stripes) - 1
+            self.poly = rects[POLY]
+
+    def gate_bars(self, cell, x, y, sign):
+        """join every finger's gate on one side (sign +1 top, -1 bottom) and return the m1 bar"""
+        pads = self.top_pads if sign > 0 else self.bottom_pads
+        edge = self.diff[3] if sign > 0 else self.diff[1]
+
+        # poly bar where some fingers have their contact on the other side
+        if len(pads) < self.fingers:
+            outer = max(r[3] for r in self.poly) if sign > 0 else min(r[1] for r in self.poly)
+            px0 = min(r[0] for r in self.poly)
+            px1 = max(r[2] for r in self.poly)
+            box(cell, POLY, x + px0, y + edge + sign * 0.1, x + px1, y + outer)
+
+        mx0 = min(r[0] for r in pads)
+        mx1 = max(r[2] for r in pads)
+        my0 = min(r[1] for r in pads)
+        my1 = max(r[3] for r in pads)
+        box(cell, M1, x + mx0, y + my0, x + mx1, y + my1)
+        return (y + my0, y + my1, x + mx0, x + mx1)
+
+    def gate_stack(self, cell, x, y, sign, gx):
+        """via stack to m3 on the gate bar at x offset gx; returns the via's y"""
+        y0, y1, mx0, mx1 = self.gate_bars(cell, x, y, sign)
+        inner = y0 if sign > 0 else y1
+        vy = inner + sign * 0.16
+        box(cell, M1, x + gx - 0.16, inner, x + gx + 0.16, inner + sign * 0.32)
+        lo, hi = min(mx0, x + gx - 0.16), max(mx1, x + gx + 0.16)
+        box(cell, M1, lo, min(y0, y1), hi, max(y0, y1))
+        stack13(cell, x + gx, vy)
+        return vy
+
+    def sd_bar(self, cell, x, y, parity, by, reach=(), every=False):
+        """m2 bar at local height by over the stripes of one parity (0 even, 1 odd) with a via1 on each"""
+        chosen = [x + s for i, s in enumerate(self.stripes) if every or i % 2 == parity]
+        for s in chosen:
+            via1(cell, s, y + by)
+        x0 = min([s - 0.14 for s in chosen] + [r - 0.2 for r in reach])
+        x1 = max([s + 0.14 for s in chosen] + [r + 0.2 for r in reach])
+        box(cell, M2, x0, y + by - 0.17, x1, y + by + 0.17)
+
+
+def place(cell, device, x, y, mirror=False):
+    cell.add(gdstk.Reference(device.cell, (snap(x), snap(y)), x_reflection=mirror))
+
+
+class Mirror:
+    """drawing proxy that reflects y, so one routine draws both halves of a symmetric block"""
+
+    def __init__(self, cell, sign):
+        self.cell = cell
+        self.sign = sign
+
+    def add(self, *items):
+        for item in items:
+            if self.sign < 0:
+                if isinstance(item, gdstk.Reference):
+                    item.x_reflection = not item.x_reflection
+                    item.origin = (item.origin[0], -item.origin[1])
+                elif isinstance(item, gdstk.Label):
+                    item.origin = (item.origin[0], -item.origin[1])
+                else:
+                    item.mirror((0, 0), (1, 0))
+            self.cell.add(item)
+
+
+# DAC array
+
+PITCH = 7.4
+COLUMNS = 32
+Y_TAP_INNER, Y_IDAC, Y_IN = 4.53, 5.2, 6.1
+Y_PAIR, Y_STEER = 9.8, 25.4
+Y_STEERING = [13.3 + 0.6 * k for k in range(16)]
+Y_TAP_OUTER, Y_OUT_A, Y_OUT_B, Y_VDD = 28.43, 29.7, 31.1, 33.0
+X_IDAC_LINK = -4.8
+
+
+def bus_x(k):
+    return -5.8 - 0.8 * k
+
+
+def steering_track(vga, bit, off):
+    return 8 * off + 4 * "ab".index(vga) + 3 - bit
+
+
+def unit_order():
+    """common-centroid order of the 32 columns, dummies at both ends"""
+    outward = ["3", "3", "2", "2", "3", "3", "1", "1", "3", "3", "2", "2", "3", "3"]
+    vgas = "abababababababab"
+    side = [vgas[i] + bit for i, bit in enumerate(outward)]
+    left = ["b0"] + side
+    right = ["a0"] + side
+    return [None] + left[::-1] + right + [None]
+
+
+def unit_half(draw, devices, c, unit):
+    """upper half of one column: pair, steering cascodes and their risers"""
+    pair, steer, tail = devices["pair"], devices["steer"], devices["tail"]
+    dummy = unit is None
+    x_on, x_off = c - 1.6, c + 1.6
+
+    # tail drain and gate
+    tail.sd_bar(draw, c, 0, 1, 2.2, every=dummy)
+    vy = tail.gate_stack(draw, c, 0, +1, -2.0)
+    riser(draw, c - 2.0, vy, 2.2 if dummy else Y_IDAC)
+
+    # input pair device
+    place(draw, pair, c, Y_PAIR)
+    pair.sd_bar(draw, c, Y_PAIR, 0, -1.5, every=dummy)
+    pair.sd_bar(draw, c, Y_PAIR, 1, 1.5, reach=[c], every=dummy)
+    riser(draw, c, 2.2, Y_PAIR - 1.5)
+    vy = pair.gate_stack(draw, c, Y_PAIR, -1, -1.0)
+    riser(draw, c - 1.0, vy, Y_PAIR - 1.5 if dummy else Y_IN)
+
+    # steering cascodes, the on device left of the off device
+    place(draw, steer, x_on, Y_STEER)
+    place(draw, steer, x_off, Y_STEER)
+    sources = [x_on + s for i, s in enumerate(steer.stripes) if dummy or i % 2 == 0]
+    sources += [x_off + s for i, s in enumerate(steer.stripes) if dummy or i % 2 == 0]
+    for s in sources:
+        via1(draw, s, Y_STEER - 1.0)
+    box(draw, M2, min(sources) - 0.2, Y_STEER - 1.17, max(sources) + 0.2, Y_STEER - 0.83)
+    steer.sd_bar(draw, x_on, Y_STEER, 1, 1.0, every=dummy)
+    steer.sd_bar(draw, x_off, Y_STEER, 1, 1.0, every=dummy)
+    riser(draw, c, Y_PAIR + 1.5, Y_STEER - 1.0)
+
+    vy_on = steer.gate_stack(draw, x_on, Y_STEER, -1, -0.4)
+    vy_off = steer.gate_stack(draw, x_off, Y_STEER, -1, +0.4)
+    if dummy:
+        riser(draw, c - 2.0, vy_on, Y_STEER - 1.0)
+        riser(draw, c + 2.0, vy_off, Y_STEER - 1.0)
+        return
+    vga, bit = unit[0], int(unit[1])
+    riser(draw, c - 2.0, vy_on, Y_STEERING[steering_track(vga, bit, 0)])
+    riser(draw, c + 2.0, vy_off, Y_STEERING[steering_track(vga, bit, 1)])
+    riser(draw, x_on, Y_STEER + 1.0, Y_OUT_A if vga == "a" else Y_OUT_B)
+    riser(draw, x_off, Y_STEER + 1.0, Y_VDD)
+
+
+def array(top, devices):
+    tail = devices["tail"]
+    x_left = -PITCH / 2
+    x_right = (COLUMNS - 0.5) * PITCH
+
+    for j, unit in enumerate(unit_order()):
+        c = j * PITCH
+        place(top, tail, c, 0)
+        for s in tail.stripes[0::2]:
+            via1(top, c + s, 0.0, (0.26, 0.72))
+            square(top, VIA1, c + s, -0.2, 0.15)
+            square(top, VIA1, c + s, 0.2, 0.15)
+        for sign in (+1, -1):
+            unit_half(Mirror(top, sign), devices, c, unit)
+
+    # substrate ties between the columns
+    for j in range(COLUMNS + 1):
+        x = (j - 0.5) * PITCH + 0.1
+        box(top, M1, x - 0.15, -Y_TAP_OUTER - 0.15, x + 0.15, Y_TAP_OUTER + 0.15)
+        for y in (-Y_TAP_OUTER, -Y_TAP_INNER, Y_TAP_INNER, Y_TAP_OUTER):
+            tap_tie(top, x, y)
+        via1(top, x, 0.0, (0.3, 0.72))
+        square(top, VIA1, x, -0.2, 0.15)
+        square(top, VIA1, x, 0.2, 0.15)
+
+    for sign in (+1, -1):
+        draw = Mirror(top, sign)
+        ptap_row(draw, x_left - 0.5, x_right + 0.5, Y_TAP_INNER)
+        ptap_row(draw, x_left - 0.5, x_right + 0.5, Y_TAP_OUTER)
+        for k, y in enumerate(Y_STEERING):
+            track(draw, y, bus_x(k), x_right)
+        track(draw, Y_IDAC, X_IDAC_LINK, x_right)
+        track(draw, Y_OUT_A, x_left, x_right, 1.0)
+        track(draw, Y_OUT_B, x_left, x_right, 1.0)
+    riser(top, X_IDAC_LINK, -Y_IDAC, Y_IDAC)
+    for k in range(16):
+        riser(top, bus_x(k), -Y_STEERING[k], Y_STEERING[k])
+    return x_left, x_right
+
+
+# Bit drivers and the enable buffer
+
+STRIP_BASE = 1.0
+Y_PTAP, Y_NROW, Y_PROW, Y_NTAP = 1.33, 4.0, 19.3, 21.9
+STRIP_TRACKS = ["out0", "out1", "out2", "out3", "out4", "out5", "out6", "out7", "vss", "en",
+                "bit", "bit_n", "bit_t", "on_n", "on_stack", "off_n", "off_stack", "vdd"]
+BUFFER_TRACKS = {"rf_en": "bit", "en_n": "bit_n"}
+
+
+def strip_y(net):
+    return STRIP_BASE + 6.6 + 0.6 * STRIP_TRACKS.index(net)
+
+
+def driver_devices(fanout):
+    """the bit driver's devices, left to right, as (cell, row, left net, right net, gate net)"""
+    return [
+        ("p084", "P", "vdd", "bit_n", "bit"), ("n042", "N", "vss", "bit_n", "bit"),
+        ("p084", "P", "bit", "bit_t", "vss"), ("n042", "N", "bit", "bit_t", "vdd"),
+        ("p100", "P", "vdd", "on_n", "bit_t"), ("n100", "N", "on_stack", "on_n", "bit_t"),
+        ("p100", "P", "vdd", "on_n", "en"), ("n100", "N", "vss", "on_stack", "en"),
+        ("p100", "P", "vdd", "off_n", "bit_n"), ("n100", "N", "off_stack", "off_n", "bit_n"),
+        ("p100", "P", "vdd", "off_n", "en"), ("n100", "N", "vss", "off_stack", "en"),
+        (f"out_p{fanout}", "P", "vdd", "steer_on", "on_n"), (f"out_n{fanout}", "N", "vss", "steer_on", "on_n"),
+        (f"out_p{fanout}", "P", "vdd", "steer_off", "off_n"), (f"out_n{fanout}", "N", "vss", "steer_off", "off_n"),
+    ]
+
+
+BUFFER_DEVICES = [
+    ("p084", "P", "vdd", "en_n", "rf_en"), ("n042", "N", "vss", "en_n", "rf_en"),
+    ("p200", "P", "vdd", "en", "en_n"), ("n100", "N", "vss", "en", "en_n"),
+]
+
+
+def slot_width(device):
+    return max(device.stripes) - min(device.stripes) + 2 * 0.58 + 0.4 + 0.4
+
+
+def draw_device(draw, device, x, row, nets, tracks):
+    """place one logic device in its slot and run its three terminals to their tracks"""
+    left_net, right_net, gate_net = nets
+    y = STRIP_BASE + (Y_NROW if row == "N" else Y_PROW)
+    c = x + slot_width(device) / 2 - (max(device.stripes) + min(device.stripes)) / 2
+    place(draw, device, c, y)
+    x_left = c + min(device.stripes) - 0.58
+    x_right = c + max(device.stripes) + 0.58
+    if device.fingers == 1:
+        bars = (0.0, 0.0)
+    else:
+        height = device.diff[3] - device.diff[1]
+        bars = (-height / 4, height / 4)
+    device.sd_bar(draw, c, y, 0, bars[0], reach=[x_left])
+    device.sd_bar(draw, c, y, 1, bars[1], reach=[x_right])
+    vy = device.gate_stack(draw, c, y, +1 if row == "N" else -1, 0.0)
+    for net, xt, yt in ((left_net, x_left, y + bars[0]), (right_net, x_right, y + bars[1]), (gate_net, c, vy)):
+        riser(draw, xt, yt, strip_y(tracks.get(net, net)))
+        yield net, xt
+
+
+def strip(draw, devices, x0, vga, with_buffer):
+    """one strip of four bit drivers; returns the strip's right edge and where each output track starts"""
+    nwell_x0 = x0
+    spans = {}
+    outputs = {}
+    x = x0
+    groups = []
+    if with_buffer:
+        groups.append(("buffer", BUFFER_DEVICES, BUFFER_TRACKS))
+    for index, bit in enumerate((3, 2, 1, 0)):
+        tracks = {"steer_on": f"out{2 * index}", "steer_off": f"out{2 * index + 1}", "bit": "bit"}
+        groups.append((bit, driver_devices(2 ** bit), tracks))
+
+    for name, group, tracks in groups:
+        # tap ties at the start of each group
+        x += 0.6
+        tap_tie(draw, x, STRIP_BASE + Y_PTAP)
+        stack13(draw, x, STRIP_BASE + Y_PTAP)
+        riser(draw, x, STRIP_BASE + Y_PTAP, strip_y("vss"))
+        tap_tie(draw, x, STRIP_BASE + Y_NTAP)
+        stack13(draw, x, STRIP_BASE + Y_NTAP)
+        riser(draw, x, STRIP_BASE + Y_NTAP, strip_y("vdd"))
+        x += 0.6
+        local = {}
+        for cell_name, row, left_net, right_net, gate_net in group:
+            device = devices[cell_name]
+            for net, xt in draw_device(draw, device, x + 0.2, row, (left_net, right_net, gate_net), tracks):
+                local.setdefault(net, []).append(xt)
+            x += slot_width(device) + 0.4
+        for net, xs in local.items():
+            name_on_track = tracks.get(net, net)
+            if name_on_track.startswith("out"):
+                outputs[(name, name_on_track)] = min(xs)
+            elif net not in ("vss", "vdd", "en"):
+                track(draw, strip_y(name_on_track), min(xs), max(xs))
+                if net in ("bit", "rf_en"):
+                    label(draw, M2, "rf_en" if net == "rf_en" else f"w{vga}{name}", min(xs), strip_y(name_on_track))
+
+    x1 = x + 0.4
+    ptap_row(draw, nwell_x0, x1, STRIP_BASE + Y_PTAP)
+    ntap_row(draw, nwell_x0, x1, STRIP_BASE + Y_NTAP)
+    box(draw, NWELL, nwell_x0 - 0.4, STRIP_BASE + Y_PROW - 2.2, x1 + 0.4, STRIP_BASE + Y_NTAP + 0.7)
+    return x1, outputs
+
+
+def strip_width(devices, with_buffer):
+    width = 0.0
+    groups = [BUFFER_DEVICES] if with_buffer else []
+    groups += [driver_devices(2 ** bit) for bit in (3, 2, 1, 0)]
+    for group in groups:
+        width += 1.2 + sum(slot_width(devices[name]) + 0.4 for name, *_ in group)
+    return width + 0.4
+
+
+def drivers(top, devices):
+    """both strips left of the steering bus; returns their left edge"""
+    x_end = bus_x(15) - 1.0
+    x_start = x_end - max(strip_width(devices, True), strip_width(devices, False))
+    for vga, sign in (("a", +1), ("b", -1)):
+        draw = Mirror(top, sign)
+        x1, outputs = strip(draw, devices, x_start, vga, vga == "a")
+        for (bit, net), xs in outputs.items():
+            index = int(net[3:])
+            k = steering_track(vga, bit, index % 2)
+            track(draw, strip_y(net), xs, bus_x(k))
+            via2(draw, bus_x(k), strip_y(net))
+        track(draw, strip_y("vss"), x_start - 1.0, x1)
+        track(draw, strip_y("en"), x_start - 1.8, x1)
+        track(draw, strip_y("vdd"), x_start - 2.6, x1)
+
+    riser(top, x_start - 1.0, -strip_y("vss"), strip_y("vss"))
+    via2(top, x_start - 1.0, 0.0)
+    riser(top, x_start - 1.8, -strip_y("en"), strip_y("en"))
+    riser(top, x_start - 2.6, -Y_VDD, Y_VDD)
+    via2(top, x_start - 2.6, strip_y("vdd"))
+    via2(top, x_start - 2.6, -strip_y("vdd"))
+    return x_start - 2.6
+
+
+# Terminations, bias and decoupling right of the array
+
+Y_GATE_BIAS, Y_REPLICA = 16.5, 14.5
+
+
+def terminations(draw, devices, x):
+    """input termination and the two back terminations of one half"""
+    resistor = devices["termination"]
+    place(draw, resistor, x + 3, 12.0)
+    stack13(draw, x + 3.5, 10.0)
+    riser(draw, x + 3.5, 10.0, Y_IN)
+    stack13(draw, x + 2.5, 14.0)
+    riser(draw, x + 2.5, 14.0, Y_GATE_BIAS)
+    for offset, y_out in ((7, Y_OUT_A), (11, Y_OUT_B)):
+        place(draw, resistor, x + offset, 20.0)
+        stack13(draw, x + offset - 0.5, 22.0)
+        riser(draw, x + offset - 0.5, 22.0, y_out)
+        stack13(draw, x + offset + 0.5, 18.0)
+        riser(draw, x + offset + 0.5, 18.0, Y_VDD)
+
+
+def bias(top, devices, x):
+    """reference, replica and gate-bias load; returns the x of the gate_bias join"""
+    y = 10.5
+
+    # tail mirror reference, drain and gate on idac
+    reference = devices["reference"]
+    c = x + 2
+    place(top, reference, c, y)
+    left, right = c + min(reference.stripes) - 0.58, c + max(reference.stripes) + 0.58
+    reference.sd_bar(top, c, y, 0, 0.0, reach=[left])
+    reference.sd_bar(top, c, y, 1, 0.0, reach=[right])
+    riser(top, left, y, 0.0)
+    riser(top, right, y, Y_IDAC)
+    riser(top, c, reference.gate_stack(top, c, y, -1, 0.0), Y_IDAC)
+
+    # replica half tail
+    tail = devices["replica_tail"]
+    c = x + 7
+    place(top, tail, c, y)
+    left, right = c + min(tail.stripes) - 0.58, c + max(tail.stripes) + 0.58
+    tail.sd_bar(top, c, y, 0, -1.75, reach=[left])
+    tail.sd_bar(top, c, y, 1, 1.75, reach=[right])
+    riser(top, left, y - 1.75, 0.0)
+    riser(top, right, y + 1.75, Y_REPLICA)
+    riser(top, c, tail.gate_stack(top, c, y, -1, 0.0), Y_IDAC)
+    replica_from = right
+
+    # replica pair device, drain and gate on gate_bias
+    pair = devices["pair"]
+    c = x + 12.5
+    place(top, pair, c, y)
+    left, right = c + min(pair.stripes) - 0.58, c + max(pair.stripes) + 0.58
+    pair.sd_bar(top, c, y, 0, -1.25, reach=[left])
+    pair.sd_bar(top, c, y, 1, 1.25, reach=[right])
+    riser(top, left, y - 1.25, Y_REPLICA)
+    riser(top, right, y + 1.25, Y_GATE_BIAS)
+    riser(top, c, pair.gate_stack(top, c, y, +1, 0.0), Y_GATE_BIAS)
+    track(top, Y_REPLICA, replica_from, left)
+
+    # substrate tap under the bias devices
+    ptap_row(top, x - 0.5, x + 15, 2.5)
+    for xt in (x, x + 5, x + 10, x + 14.5):
+        tap_tie(top, xt, 2.5)
+        box(top, M1, xt - 0.15, 0.0, xt + 0.15, 2.65)
+        via1(top, xt, 0.0, (0.3, 0.32))
+
+    # gate-bias load to vdd
+    load = devices["bias_load"]
+    c = x + 17
+    place(top, load, c, 24.0)
+    stack13(top, c, 21.5)
+    riser(top, c, 21.5, Y_GATE_BIAS)
+    stack13(top, c, 26.5)
+    riser(top, c, 26.5, Y_VDD)
+    return x + 19.5
+
+
+def decoupling(top, devices, x_join):
+    """5 pF MIM, top plate on gate_bias through m4 and bottom plate on vss through an m3 tab"""
+    mim = devices["decouple"]
+    (px0, py0), (px1, py1) = mim.cell.bounding_box()
+    top_plate = min(r[0] for r in mim.rects[M4])
+    c = x_join + 3.0 - px0
+    place(top, mim, c, 0.0)
+    square(top, VIA3, x_join, Y_GATE_BIAS, 0.2)
+    box(top, M4, x_join - 0.2, Y_GATE_BIAS - 0.2, c + top_plate + 1.0, Y_GATE_BIAS + 0.2)
+    box(top, M3, x_join + 1.0, -0.5, c + px0 + 0.1, 0.5)
+    via2(top, x_join + 1.2, 0.0)
+    return c + px1
+
+
+def build():
+    library = gdstk.read_gds(str(DEVICES / "tail.gds"))
+    devices = {}
+    for path in sorted(DEVICES.glob("*.gds")):
+        cells = gdstk.read_gds(str(path))
+        for cell in cells.cells:
+            if cell.name == path.stem:
+                devices[path.stem] = Device(cells, path.stem)
+    del library
+
+    top = gdstk.Cell("vga_pair")
+    x_left, x_right = array(top, devices)
+    x_start = drivers(top, devices)
+    x_r = x_right + 1.0
+    for sign in (+1, -1):
+        terminations(Mirror(top, sign), devices, x_r)
+    x_bias = x_r + 14
+    x_join = bias(top, devices, x_bias)
+    x_end = decoupling(top, devices, x_join)
+
+    # long lines of both halves
+    for sign, (name_in, name_a, name_b) in ((+1, ("in_p", "a_n", "b_n")), (-1, ("in_n", "a_p", "b_p"))):
+        draw = Mirror(top, sign)
+        track(draw, Y_IN, x_left, x_r + 3.5, 0.6)
+        track(draw, Y_OUT_A, x_left, x_r + 6.5, 1.0)
+        track(draw, Y_OUT_B, x_left, x_r + 10.5, 1.0)
+        track(draw, Y_GATE_BIAS, x_r + 2.5, x_join, 0.6)
+        label(draw, M2, name_in, x_r + 3.5, Y_IN)
+        label(draw, M2, name_a, x_r + 6.5, Y_OUT_A)
+        label(draw, M2, name_b, x_r + 10.5, Y_OUT_B)
+    track(top, Y_IDAC, x_right, x_bias + 7)
+    track(top, Y_VDD, x_start, x_bias + 17, 2.0)
+    track(top, -Y_VDD, x_start, x_r + 11.5, 2.0)
+    track(top, 0.0, x_start + 1.6, x_join + 1.2, 1.0)
+    riser(top, x_join, -Y_GATE_BIAS, Y_GATE_BIAS)
+    label(top, M2, "idac", x_bias + 7, Y_IDAC)
+    label(top, M2, "gate_bias", x_join - 1.0, Y_GATE_BIAS)
+    label(top, M2, "vdd", x_start, Y_VDD)
+    label(top, M2, "vss", x_start + 1.6, 0.0)
+
+    library = gdstk.Library("vga_pair", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(OUTPUT))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"wrote {OUTPUT}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(top.references)} device placements")
+
+
+if __name__ == "__main__":
+    build()
