@@ -44,6 +44,13 @@ def via1(cell, x, y, m1=(0.26, 0.32)):
     square(cell, VIA1, x, y, 0.15)
 
 
+def double_via1(cell, x, width):
+    """two via1 on an m1 stripe at y = -0.2 and 0.2, onto the vss line"""
+    box(cell, M1, x - width / 2, -0.36, x + width / 2, 0.36)
+    square(cell, VIA1, x, -0.2, 0.15)
+    square(cell, VIA1, x, 0.2, 0.15)
+
+
 def via2(cell, x, y):
     square(cell, M2, x, y, 0.4)
     square(cell, VIA2, x, y, 0.2)
@@ -130,11 +137,20 @@ class Device:
         mx1 = max(r[2] for r in pads)
         my0 = min(r[1] for r in pads)
         my1 = max(r[3] for r in pads)
+
+        # grow a lone pad outwards to the minimum m1 area
+        short = 0.09 / (mx1 - mx0) - (my1 - my0)
+        if short > 0:
+            if sign > 0:
+                my1 += short
+            else:
+                my0 -= short
         box(cell, M1, x + mx0, y + my0, x + mx1, y + my1)
         return (y + my0, y + my1, x + mx0, x + mx1)
 
     def gate_stack(self, cell, x, y, sign, gx):
         """via stack to m3 on the gate bar at x offset gx; returns the via's y"""
+        self.gate_bars(cell, x, y, -sign)
         y0, y1, mx0, mx1 = self.gate_bars(cell, x, y, sign)
         inner = y0 if sign > 0 else y1
         vy = inner + sign * 0.16
@@ -260,9 +276,7 @@ def array(top, devices):
         c = j * PITCH
         place(top, tail, c, 0)
         for s in tail.stripes[0::2]:
-            via1(top, c + s, 0.0, (0.26, 0.72))
-            square(top, VIA1, c + s, -0.2, 0.15)
-            square(top, VIA1, c + s, 0.2, 0.15)
+            double_via1(top, c + s, 0.26)
         for sign in (+1, -1):
             unit_half(Mirror(top, sign), devices, c, unit)
 
@@ -272,9 +286,7 @@ def array(top, devices):
         box(top, M1, x - 0.15, -Y_TAP_OUTER - 0.15, x + 0.15, Y_TAP_OUTER + 0.15)
         for y in (-Y_TAP_OUTER, -Y_TAP_INNER, Y_TAP_INNER, Y_TAP_OUTER):
             tap_tie(top, x, y)
-        via1(top, x, 0.0, (0.3, 0.72))
-        square(top, VIA1, x, -0.2, 0.15)
-        square(top, VIA1, x, 0.2, 0.15)
+        double_via1(top, x, 0.3)
 
     for sign in (+1, -1):
         draw = Mirror(top, sign)
