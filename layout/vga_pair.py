@@ -198,10 +198,10 @@ class Mirror:
 
 PITCH = 7.4
 COLUMNS = 32
-Y_TAP_INNER, Y_IDAC, Y_IN = 4.53, 5.2, 6.1
-Y_PAIR, Y_STEER = 9.8, 25.4
-Y_STEERING = [13.3 + 0.6 * k for k in range(16)]
-Y_TAP_OUTER, Y_OUT_A, Y_OUT_B, Y_VDD = 28.43, 29.7, 31.1, 33.0
+Y_IDAC, Y_TAP_INNER, Y_IN = 4.4, 5.35, 6.6
+Y_PAIR, Y_STEER = 10.1, 25.7
+Y_STEERING = [13.6 + 0.6 * k for k in range(16)]
+Y_TAP_OUTER, Y_OUT_A, Y_VDD, Y_OUT_B = 28.73, 29.9, 31.6, 33.3
 X_IDAC_LINK = -4.8
 
 
@@ -213,14 +213,12 @@ def steering_track(vga, bit, off):
     return 8 * off + 4 * "ab".index(vga) + 3 - bit
 
 
-def unit_order():
-    """common-centroid order of the 32 columns, dummies at both ends"""
-    outward = ["3", "3", "2", "2", "3", "3", "1", "1", "3", "3", "2", "2", "3", "3"]
-    vgas = "abababababababab"
-    side = [vgas[i] + bit for i, bit in enumerate(outward)]
-    left = ["b0"] + side
-    right = ["a0"] + side
-    return [None] + left[::-1] + right + [None]
+# Column order, mirrored about the centre so every bit of A and B shares one centroid.
+# The two LSB units sit either side of the centre, half a pitch off it.
+ORDER = (
+    None, "b3", "a3", "b2", "a2", "b3", "a3", "b1", "a1", "b3", "a3", "b2", "a2", "b3", "a3", "b0",
+    "a0", "a3", "b3", "a2", "b2", "a3", "b3", "a1", "b1", "a3", "b3", "a2", "b2", "a3", "b3", None,
+)
 
 
 def unit_half(draw, devices, c, unit):
@@ -272,7 +270,7 @@ def array(top, devices):
     x_left = -PITCH / 2
     x_right = (COLUMNS - 0.5) * PITCH
 
-    for j, unit in enumerate(unit_order()):
+    for j, unit in enumerate(ORDER):
         c = j * PITCH
         place(top, tail, c, 0)
         for s in tail.stripes[0::2]:
@@ -555,7 +553,7 @@ def build():
     # long lines of both halves
     for sign, (name_in, name_a, name_b) in ((+1, ("in_p", "a_n", "b_n")), (-1, ("in_n", "a_p", "b_p"))):
         draw = Mirror(top, sign)
-        track(draw, Y_IN, x_left, x_r + 3.5, 0.6)
+        track(draw, Y_IN, x_left, x_r + 3.5)
         track(draw, Y_OUT_A, x_left, x_r + 6.5, 1.0)
         track(draw, Y_OUT_B, x_left, x_r + 10.5, 1.0)
         track(draw, Y_GATE_BIAS, x_r + 2.5, x_join, 0.6)
@@ -563,8 +561,8 @@ def build():
         label(draw, M2, name_a, x_r + 6.5, Y_OUT_A)
         label(draw, M2, name_b, x_r + 10.5, Y_OUT_B)
     track(top, Y_IDAC, x_right, x_bias + 7)
-    track(top, Y_VDD, x_start, x_bias + 17, 2.0)
-    track(top, -Y_VDD, x_start, x_r + 11.5, 2.0)
+    track(top, Y_VDD, x_start, x_bias + 17, 1.6)
+    track(top, -Y_VDD, x_start, x_r + 11.5, 1.6)
     track(top, 0.0, x_start + 1.6, x_join + 1.2, 1.0)
     riser(top, x_join, -Y_GATE_BIAS, Y_GATE_BIAS)
     label(top, M2, "idac", x_bias + 7, Y_IDAC)
