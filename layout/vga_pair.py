@@ -201,7 +201,7 @@ COLUMNS = 32
 Y_IDAC, Y_TAP_INNER, Y_IN = 4.4, 5.35, 6.6
 Y_PAIR, Y_STEER = 10.1, 25.7
 Y_STEERING = [13.6 + 0.6 * k for k in range(16)]
-Y_TAP_OUTER, Y_OUT_A, Y_VDD, Y_OUT_B = 28.73, 29.9, 31.6, 33.3
+Y_TAP_OUTER, Y_OUT_A, Y_VDD, Y_OUT_B = 28.73, 29.9, 32.1, 34.3
 X_IDAC_LINK = -4.8
 
 
@@ -293,8 +293,8 @@ def array(top, devices):
         for k, y in enumerate(Y_STEERING):
             track(draw, y, bus_x(k), x_right)
         track(draw, Y_IDAC, X_IDAC_LINK, x_right)
-        track(draw, Y_OUT_A, x_left, x_right, 1.0)
-        track(draw, Y_OUT_B, x_left, x_right, 1.0)
+        track(draw, Y_OUT_A, x_left, x_right, 0.8)
+        track(draw, Y_OUT_B, x_left, x_right, 0.8)
     riser(top, X_IDAC_LINK, -Y_IDAC, Y_IDAC)
     for k in range(16):
         riser(top, bus_x(k), -Y_STEERING[k], Y_STEERING[k])
@@ -554,8 +554,8 @@ def build():
     for sign, (name_in, name_a, name_b) in ((+1, ("in_p", "a_n", "b_n")), (-1, ("in_n", "a_p", "b_p"))):
         draw = Mirror(top, sign)
         track(draw, Y_IN, x_left, x_r + 3.5)
-        track(draw, Y_OUT_A, x_left, x_r + 6.5, 1.0)
-        track(draw, Y_OUT_B, x_left, x_r + 10.5, 1.0)
+        track(draw, Y_OUT_A, x_left, x_r + 6.5, 0.8)
+        track(draw, Y_OUT_B, x_left, x_r + 10.5, 0.8)
         track(draw, Y_GATE_BIAS, x_r + 2.5, x_join, 0.6)
         label(draw, M2, name_in, x_r + 3.5, Y_IN)
         label(draw, M2, name_a, x_r + 6.5, Y_OUT_A)
