@@ -1,6 +1,5 @@
 # VGA pair layout
 
-import math
 import sys
 from pathlib import Path
 
@@ -16,6 +15,10 @@ LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16)}
 
 GRID = 0.005
+
+NEEDED = {"tail", "pair", "steer", "reference", "replica_tail", "n042", "n100", "p084", "p100", "p200",
+          "out_p1", "out_p2", "out_p4", "out_p8", "out_n1", "out_n2", "out_n4", "out_n8",
+          "bias_load", "termination", "decouple"}
 
 
 def snap(value):
@@ -73,19 +76,9 @@ def track(cell, y, x0, x1, width=0.4, layer=M2):
     box(cell, layer, min(x0, x1) - 0.25, y - width / 2, max(x0, x1) + 0.25, y + width / 2)
 
 
-def ptap_row(cell, x0, x1, y):
-    """substrate tap strip centred on y, with its li strip"""
-    box(cell, PSDM, x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
-    box(cell, TAP, x0, y - 0.205, x1, y + 0.205)
-    box(cell, LI, x0, y - 0.085, x1, y + 0.085)
-    count = int((x1 - x0 - 0.34) / 0.51) + 1
-    start = (x0 + x1) / 2 - (count - 1) * 0.51 / 2
-    for index in range(count):
-        square(cell, LICON, start + index * 0.51, y, 0.17)
-
-
-def ntap_row(cell, x0, x1, y):
-    box(cell, NSDM, x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
+def tap_row(cell, x0, x1, y, implant=PSDM):
+    """tap strip centred on y with its li, p+ into the substrate or n+ into an n-well"""
+    box(cell, implant, x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
     box(cell, TAP, x0, y - 0.205, x1, y + 0.205)
     box(cell, LI, x0, y - 0.085, x1, y + 0.085)
     count = int((x1 - x0 - 0.34) / 0.51) + 1
@@ -288,8 +281,8 @@ def array(top, devices):
 
     for sign in (+1, -1):
         draw = Mirror(top, sign)
-        ptap_row(draw, x_left - 0.5, x_right + 0.5, Y_TAP_INNER)
-        ptap_row(draw, x_left - 0.5, x_right + 0.5, Y_TAP_OUTER)
+        tap_row(draw, x_left - 0.5, x_right + 0.5, Y_TAP_INNER)
+        tap_row(draw, x_left - 0.5, x_right + 0.5, Y_TAP_OUTER)
         for k, y in enumerate(Y_STEERING):
             track(draw, y, bus_x(k), x_right)
         track(draw, Y_IDAC, X_IDAC_LINK, x_right)
@@ -398,8 +391,8 @@ def strip(draw, devices, x0, vga, with_buffer):
                     label(draw, M2, "rf_en" if net == "rf_en" else f"w{vga}{name}", min(xs), strip_y(name_on_track))
 
     x1 = x + 0.4
-    ptap_row(draw, nwell_x0, x1, STRIP_BASE + Y_PTAP)
-    ntap_row(draw, nwell_x0, x1, STRIP_BASE + Y_NTAP)
+    tap_row(draw, nwell_x0, x1, STRIP_BASE + Y_PTAP)
+    tap_row(draw, nwell_x0, x1, STRIP_BASE + Y_NTAP, NSDM)
     box(draw, NWELL, nwell_x0 - 0.4, STRIP_BASE + Y_PROW - 2.2, x1 + 0.4, STRIP_BASE + Y_NTAP + 0.7)
     return x1, outputs
 
@@ -499,7 +492,7 @@ def bias(top, devices, x):
     track(top, Y_REPLICA, replica_from, left)
 
     # substrate tap under the bias devices
-    ptap_row(top, x - 0.5, x + 15, 2.5)
+    tap_row(top, x - 0.5, x + 15, 2.5)
     for xt in (x, x + 5, x + 10, x + 14.5):
         tap_tie(top, xt, 2.5)
         box(top, M1, xt - 0.15, 0.0, xt + 0.15, 2.65)
@@ -519,7 +512,7 @@ def bias(top, devices, x):
 def decoupling(top, devices, x_join):
     """5 pF MIM, top plate on gate_bias through m4 and bottom plate on vss through an m3 tab"""
     mim = devices["decouple"]
-    (px0, py0), (px1, py1) = mim.cell.bounding_box()
+    (px0, _), _ = mim.cell.bounding_box()
     top_plate = min(r[0] for r in mim.rects[M4])
     c = x_join + 3.0 - px0
     place(top, mim, c, 0.0)
@@ -527,18 +520,17 @@ def decoupling(top, devices, x_join):
     box(top, M4, x_join - 0.2, Y_GATE_BIAS - 0.2, c + top_plate + 1.0, Y_GATE_BIAS + 0.2)
     box(top, M3, x_join + 1.0, -0.5, c + px0 + 0.1, 0.5)
     via2(top, x_join + 1.2, 0.0)
-    return c + px1
 
 
 def build():
-    library = gdstk.read_gds(str(DEVICES / "tail.gds"))
+    # read the generated device cells
     devices = {}
     for path in sorted(DEVICES.glob("*.gds")):
-        cells = gdstk.read_gds(str(path))
-        for cell in cells.cells:
-            if cell.name == path.stem:
-                devices[path.stem] = Device(cells, path.stem)
-    del library
+        devices[path.stem] = Device(gdstk.read_gds(str(path)), path.stem)
+    missing = NEEDED - set(devices)
+    if missing:
+        sys.exit(f"missing device cells {sorted(missing)} in {DEVICES}; run layout/devices.tcl in Magic first")
+    print(f"read {len(devices)} device cells from {DEVICES}")
 
     top = gdstk.Cell("vga_pair")
     x_left, x_right = array(top, devices)
@@ -548,7 +540,7 @@ def build():
         terminations(Mirror(top, sign), devices, x_r)
     x_bias = x_r + 14
     x_join = bias(top, devices, x_bias)
-    x_end = decoupling(top, devices, x_join)
+    decoupling(top, devices, x_join)
 
     # long lines of both halves
     for sign, (name_in, name_a, name_b) in ((+1, ("in_p", "a_n", "b_n")), (-1, ("in_n", "a_p", "b_p"))):
