@@ -16,8 +16,8 @@ proc device {name kind params} {
 
 # DAC unit
 device tail sky130_fd_pr__nfet_01v8 {w 7 l 0.5 nf 8 guard 0}
-device pair sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.15 nf 4 guard 0}
-device steer sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.15 nf 4 guard 0}
+device pair sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.15 nf 4 guard 0 viasrc -50}
+device steer sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.15 nf 4 guard 0 viasrc -50}
 
 # reference and replica
 device reference sky130_fd_pr__nfet_01v8 {w 7 l 0.5 nf 1 guard 0}

@@ -108,7 +108,7 @@ class Device:
             x0, y0, x1, y1 = rects[DIFF][0]
             self.diff = (x0, y0, x1, y1)
             self.stripes = sorted((a + c) / 2 for a, b, c, d in rects[M1]
-                                  if abs(b - y0) < 0.03 and abs(d - y1) < 0.03)
+                                  if b > y0 - 0.03 and d < y1 + 0.03 and d - b > 0.4)
             self.top_pads = sorted(r for r in rects[M1] if r[1] > y1 + 0.05)
             self.bottom_pads = sorted(r for r in rects[M1] if r[3] < y0 - 0.05)
             self.fingers = len(self.stripes) - 1
@@ -141,9 +141,18 @@ class Device:
         box(cell, M1, x + mx0, y + my0, x + mx1, y + my1)
         return (y + my0, y + my1, x + mx0, x + mx1)
 
+    def grow_pads(self, cell, x, y, sign):
+        """bring each gate pad of the unused side to the minimum m1 area, outwards, without joining them"""
+        for px0, py0, px1, py1 in (self.top_pads if sign > 0 else self.bottom_pads):
+            height = max(py1 - py0, 0.09 / (px1 - px0))
+            if sign > 0:
+                box(cell, M1, x + px0, y + py0, x + px1, y + py0 + height)
+            else:
+                box(cell, M1, x + px0, y + py1 - height, x + px1, y + py1)
+
     def gate_stack(self, cell, x, y, sign, gx):
         """via stack to m3 on the gate bar at x offset gx; returns the via's y"""
-        self.gate_bars(cell, x, y, -sign)
+        self.grow_pads(cell, x, y, -sign)
         y0, y1, mx0, mx1 = self.gate_bars(cell, x, y, sign)
         inner = y0 if sign > 0 else y1
         vy = inner + sign * 0.16
