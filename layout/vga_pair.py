@@ -376,7 +376,7 @@ def strip(draw, devices, x0, vga, with_buffer):
 
     for name, group, tracks in groups:
         # tap ties at the start of each group
-        x += 0.6
+        x += 1.0
         tap_tie(draw, x, STRIP_BASE + Y_PTAP)
         stack13(draw, x, STRIP_BASE + Y_PTAP)
         riser(draw, x, STRIP_BASE + Y_PTAP, strip_y("vss"))
@@ -389,7 +389,7 @@ def strip(draw, devices, x0, vga, with_buffer):
             device = devices[cell_name]
             for net, xt in draw_device(draw, device, x + 0.2, row, (left_net, right_net, gate_net), tracks):
                 local.setdefault(net, []).append(xt)
-            x += slot_width(device) + 0.4
+            x += slot_width(device)
         for net, xs in local.items():
             name_on_track = tracks.get(net, net)
             if name_on_track.startswith("out"):
@@ -411,7 +411,7 @@ def strip_width(devices, with_buffer):
     groups = [BUFFER_DEVICES] if with_buffer else []
     groups += [driver_devices(2 ** bit) for bit in (3, 2, 1, 0)]
     for group in groups:
-        width += 1.2 + sum(slot_width(devices[name]) + 0.4 for name, *_ in group)
+        width += 1.6 + sum(slot_width(devices[name]) for name, *_ in group)
     return width + 0.4
 
 
