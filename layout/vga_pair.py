@@ -72,6 +72,15 @@ def riser(cell, x, y0, y1):
     box(cell, M3, x - 0.2, min(y0, y1) - 0.2, x + 0.2, max(y0, y1) + 0.2)
 
 
+def riser4(cell, x, y0, y1):
+    """m3 line from a via2 at (x, y0) up or down to a via3 onto an m4 line at (x, y1)"""
+    via2(cell, x, y0)
+    square(cell, M3, x, y1, 0.4)
+    square(cell, VIA3, x, y1, 0.2)
+    square(cell, M4, x, y1, 0.4)
+    box(cell, M3, x - 0.2, min(y0, y1) - 0.2, x + 0.2, max(y0, y1) + 0.2)
+
+
 def track(cell, y, x0, x1, width=0.4, layer=M2):
     box(cell, layer, min(x0, x1) - 0.25, y - width / 2, max(x0, x1) + 0.25, y + width / 2)
 
@@ -200,7 +209,7 @@ class Mirror:
 
 PITCH = 7.4
 COLUMNS = 32
-Y_IDAC, Y_TAP_INNER, Y_IN = 4.4, 5.35, 6.6
+Y_IDAC, Y_TAP_INNER, Y_IN = 4.4, 5.35, 6.4
 Y_PAIR, Y_STEER = 10.1, 25.7
 Y_STEERING = [13.6 + 0.6 * k for k in range(16)]
 Y_TAP_OUTER, Y_OUT_A, Y_VDD, Y_OUT_B = 28.73, 29.9, 32.1, 34.3
@@ -240,7 +249,10 @@ def unit_half(draw, devices, c, unit):
     pair.sd_bar(draw, c, Y_PAIR, 1, 1.5, reach=[c], every=dummy)
     riser(draw, c, 2.2, Y_PAIR - 1.5)
     vy = pair.gate_stack(draw, c, Y_PAIR, -1, -1.0)
-    riser(draw, c - 1.0, vy, Y_PAIR - 1.5 if dummy else Y_IN)
+    if dummy:
+        riser(draw, c - 1.0, vy, Y_PAIR - 1.5)
+    else:
+        riser4(draw, c - 1.0, vy, Y_IN)
 
     # steering cascodes, the on device left of the off device
     place(draw, steer, x_on, Y_STEER)
@@ -263,8 +275,10 @@ def unit_half(draw, devices, c, unit):
     vga, bit = unit[0], int(unit[1])
     riser(draw, c - 2.0, vy_on, Y_STEERING[steering_track(vga, bit, 0)])
     riser(draw, c + 2.0, vy_off, Y_STEERING[steering_track(vga, bit, 1)])
-    riser(draw, x_on, Y_STEER + 1.0, Y_OUT_A if vga == "a" else Y_OUT_B)
+    riser4(draw, x_on, Y_STEER + 1.0, Y_OUT_A if vga == "a" else Y_OUT_B)
     riser(draw, x_off, Y_STEER + 1.0, Y_VDD)
+    square(draw, VIA3, x_off, Y_VDD, 0.2)
+    square(draw, M4, x_off, Y_VDD, 0.4)
 
 
 def array(top, devices):
@@ -295,8 +309,7 @@ def array(top, devices):
         for k, y in enumerate(Y_STEERING):
             track(draw, y, bus_x(k), x_right)
         track(draw, Y_IDAC, X_IDAC_LINK, x_right)
-        track(draw, Y_OUT_A, x_left, x_right, 0.8)
-        track(draw, Y_OUT_B, x_left, x_right, 0.8)
+        track(draw, Y_VDD, x_left, x_right, 1.2, M4)
     riser(top, X_IDAC_LINK, -Y_IDAC, Y_IDAC)
     for k in range(16):
         riser(top, bus_x(k), -Y_STEERING[k], Y_STEERING[k])
@@ -450,13 +463,13 @@ def terminations(draw, devices, x):
     resistor = devices["termination"]
     place(draw, resistor, x + 3, 12.0)
     stack13(draw, x + 3.5, 10.0)
-    riser(draw, x + 3.5, 10.0, Y_IN)
+    riser4(draw, x + 3.5, 10.0, Y_IN)
     stack13(draw, x + 2.5, 14.0)
     riser(draw, x + 2.5, 14.0, Y_GATE_BIAS)
     for offset, y_out in ((7, Y_OUT_A), (11, Y_OUT_B)):
         place(draw, resistor, x + offset, 20.0)
         stack13(draw, x + offset - 0.5, 22.0)
-        riser(draw, x + offset - 0.5, 22.0, y_out)
+        riser4(draw, x + offset - 0.5, 22.0, y_out)
         stack13(draw, x + offset + 0.5, 18.0)
         riser(draw, x + offset + 0.5, 18.0, Y_VDD)
 
@@ -554,13 +567,13 @@ def build():
     # long lines of both halves
     for sign, (name_in, name_a, name_b) in ((+1, ("in_p", "a_n", "b_n")), (-1, ("in_n", "a_p", "b_p"))):
         draw = Mirror(top, sign)
-        track(draw, Y_IN, x_left, x_r + 3.5)
-        track(draw, Y_OUT_A, x_left, x_r + 6.5, 0.8)
-        track(draw, Y_OUT_B, x_left, x_r + 10.5, 0.8)
+        track(draw, Y_IN, x_left, x_r + 3.5, 1.2, M4)
+        track(draw, Y_OUT_A, x_left, x_r + 6.5, 1.2, M4)
+        track(draw, Y_OUT_B, x_left, x_r + 10.5, 1.2, M4)
         track(draw, Y_GATE_BIAS, x_r + 2.5, x_join, 0.6)
-        label(draw, M2, name_in, x_r + 3.5, Y_IN)
-        label(draw, M2, name_a, x_r + 6.5, Y_OUT_A)
-        label(draw, M2, name_b, x_r + 10.5, Y_OUT_B)
+        label(draw, M4, name_in, x_r + 3.5, Y_IN)
+        label(draw, M4, name_a, x_r + 6.5, Y_OUT_A)
+        label(draw, M4, name_b, x_r + 10.5, Y_OUT_B)
     track(top, Y_IDAC, x_right, x_bias + 7)
     track(top, Y_VDD, x_start, x_bias + 17, 1.6)
     track(top, -Y_VDD, x_start, x_r + 11.5, 1.6)
