@@ -310,6 +310,18 @@ def array(top, devices):
             track(draw, y, bus_x(k), x_right)
         track(draw, Y_IDAC, X_IDAC_LINK, x_right)
         track(draw, Y_VDD, x_left, x_right, 1.2, M4)
+    # Strap vss in m2, m3 and m4 over the tails. The 24 mA of the tails would otherwise
+    # drop tens of mV along the m2 line and tilt the units' currents.
+    track(top, 0.0, x_left, x_right, 2.0)
+    track(top, 0.0, x_left, x_right, 3.2, M3)
+    track(top, 0.0, x_left, x_right, 7.2, M4)
+    for j in range(COLUMNS):
+        for y in (-0.6, 0.0, 0.6):
+            for dx in (-2.8, -1.2, 1.2, 2.8):
+                square(top, VIA2, j * PITCH + dx, y, 0.2)
+            for dx in (-2.0, -0.4, 0.4, 2.0):
+                square(top, VIA3, j * PITCH + dx, y, 0.2)
+
     riser(top, X_IDAC_LINK, -Y_IDAC, Y_IDAC)
     for k in range(16):
         riser(top, bus_x(k), -Y_STEERING[k], Y_STEERING[k])
