@@ -5,7 +5,7 @@ CONFIG := signoff/goldphase.toml
 CORNER ?= tt
 BENCH ?= sparams
 
-.PHONY: main check deps gmid sizing bench signoff layout clean
+.PHONY: main check deps gmid sizing bench signoff layout layout-plot clean
 
 # Run the whole chain at typical and print the 32-state table
 main: deps gmid
@@ -43,6 +43,10 @@ layout: build/gds/vga_pair.gds
 build/gds/vga_pair.gds: layout/vga_pair.py layout/devices.tcl build/deps.stamp
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl
 	$(PYTHON) layout/vga_pair.py
+
+# Redraw doc/vga_pair_layout.png from the GDS; the klayout module comes with $PYTHON_EXE
+layout-plot: build/gds/vga_pair.gds
+	$(PYTHON_EXE) layout/plot.py
 
 # Run the whole sign-off
 signoff: deps gmid

@@ -1,4 +1,4 @@
-# Generates doc/vga_pair_layout.png from build/gds/vga_pair.gds (run with $PYTHON_EXE after make layout)
+# Generates doc/vga_pair_layout.png from build/gds/vga_pair.gds (make layout-plot)
 
 import os
 import sys

@@ -286,6 +286,7 @@ def array(top, devices):
     x_left = -PITCH / 2
     x_right = (COLUMNS - 0.5) * PITCH
 
+    # place the columns
     for j, unit in enumerate(ORDER):
         c = j * PITCH
         place(top, tail, c, 0)
@@ -302,6 +303,7 @@ def array(top, devices):
             tap_tie(top, x, y)
         double_via1(top, x, 0.3)
 
+    # draw tap rows and tracks of both halves
     for sign in (+1, -1):
         draw = Mirror(top, sign)
         tap_row(draw, x_left - 0.5, x_right + 0.5, Y_TAP_INNER)
@@ -310,8 +312,8 @@ def array(top, devices):
             track(draw, y, bus_x(k), x_right)
         track(draw, Y_IDAC, X_IDAC_LINK, x_right)
         track(draw, Y_VDD, x_left, x_right, 1.2, M4)
-    # Strap vss in m2, m3 and m4 over the tails. The 24 mA of the tails would otherwise
-    # drop tens of mV along the m2 line and tilt the units' currents.
+    # Strap vss in m2, m3 and m4 over the tails. The 24 mA of the tails would drop about
+    # 0.2 V along the m2 line alone and tilt the units' currents.
     track(top, 0.0, x_left, x_right, 2.0)
     track(top, 0.0, x_left, x_right, 3.2, M3)
     track(top, 0.0, x_left, x_right, 7.2, M4)
@@ -322,6 +324,7 @@ def array(top, devices):
             for dx in (-2.0, -0.4, 0.4, 2.0):
                 square(top, VIA3, j * PITCH + dx, y, 0.2)
 
+    # join the halves' idac and steering tracks
     riser(top, X_IDAC_LINK, -Y_IDAC, Y_IDAC)
     for k in range(16):
         riser(top, bus_x(k), -Y_STEERING[k], Y_STEERING[k])
@@ -389,18 +392,17 @@ def draw_device(draw, device, x, row, nets, tracks):
 def strip(draw, devices, x0, vga, with_buffer):
     """one strip of four bit drivers; returns the strip's right edge and where each output track starts"""
     nwell_x0 = x0
-    spans = {}
     outputs = {}
     x = x0
     groups = []
     if with_buffer:
         groups.append(("buffer", BUFFER_DEVICES, BUFFER_TRACKS))
     for index, bit in enumerate((3, 2, 1, 0)):
-        tracks = {"steer_on": f"out{2 * index}", "steer_off": f"out{2 * index + 1}", "bit": "bit"}
+        tracks = {"steer_on": f"out{2 * index}", "steer_off": f"out{2 * index + 1}"}
         groups.append((bit, driver_devices(2 ** bit), tracks))
 
     for name, group, tracks in groups:
-        # tap ties at the start of each group
+        # tie both tap strips at the start of each group
         x += 1.0
         tap_tie(draw, x, STRIP_BASE + Y_PTAP)
         stack13(draw, x, STRIP_BASE + Y_PTAP)
