@@ -68,6 +68,35 @@ SPDT series switches
    Series switches of 200 um lost 0.77 dB at ss_cold. At 150 um they lose
    0.70 dB, inside the 0.8 dB budget.
 
+Layout of the VGA pair
+----------------------
+
+Metal 1 minimum area at the unused gate pads
+   The kit's MOSFET generator leaves a 0.067 um^2 metal 1 pad on the gate
+   side that the script does not wire, which gave 534 KLayout and 1602 Magic
+   errors. Each such pad is grown outwards to 0.09 um^2 and kept apart from
+   its neighbours, which also avoids extra gate to drain coupling.
+
+Via 1 spacing at the vss contacts
+   The via helper drew a centred via under the two vias of each vss
+   contact (386 errors). A second helper now draws only the two.
+
+Metal 3 spacing in the bit-driver strips
+   Closing up the driver slots put the risers of neighbouring N and P
+   devices 0.2 um apart corner to corner (9 KLayout, 54 Magic errors). The
+   slots keep 0.4 um between them and 1.0 um before each tap tie.
+
+Coupling between the A and B outputs
+   Adjacent A and B output lines coupled 20.7 fF. A vdd line on metal 4
+   between them cuts it to 3.1 fF.
+
+Resistance of the RF lines
+   On 0.4 um metal 2 each input line would be about 76 ohm end to end
+   against roughly 0.7 pF of gates, which lags the far units by an
+   estimated 25 deg at 2.45 GHz. The input and output lines run on 1.2 um
+   metal 4 (about 10 ohm). The extraction is capacitance only, so this
+   estimate is not simulated.
+
 Kit and tools
 -------------
 
