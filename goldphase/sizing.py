@@ -36,9 +36,9 @@ TARGETS = {
         Target("xref", "nfet_01v8", 0.15, 10.75, 100e-6, "1:80 replica on the 100 uA reference"),
     ],
     "driver": [
-        Target("xcs", "nfet_01v8", 0.15, 9.5, 12e-3, "gm near 100 mS for +8 dB into 25 ohm"),
-        Target("xcas", "nfet_01v8", 0.15, 9.5, 12e-3, "cascode as wide as the input device"),
-        Target("xref", "nfet_01v8", 0.15, 9.5, 100e-6, "1:120 replica on the 100 uA reference"),
+        Target("xcs", "nfet_01v8", 0.15, 9.5, 14e-3, "gm near 117 mS for +9 dB into 25 ohm, output P1dB past the VGA pair"),
+        Target("xcas", "nfet_01v8", 0.15, 9.5, 14e-3, "cascode as wide as the input device"),
+        Target("xref", "nfet_01v8", 0.15, 9.5, 100e-6, "1:140 replica on the 100 uA reference"),
     ],
     "bias": [
         Target("xm1", "nfet_01v8", 1.0, 14, 50e-6, "beta-multiplier unit device"),

@@ -4,7 +4,7 @@
 * junctions: ad = as = 0.29 w, pd = ps = 2 (w/nf + 0.29) ceil(nf/2)
 
 * gate bias
-* gm/ID 9.5, L 0.15, 100 uA; 1:120 replica of xcs
+* gm/ID 9.5, L 0.15, 100 uA; 1:140 replica of xcs
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
 * about 510 ohm; with 1 kohm from xref and 20 pF on gbias (the input DC block included)
 * the filter settles to 1% in about 140 ns
@@ -16,20 +16,24 @@ xdecouple gbias vss sky130_fd_pr__cap_mim_m3_1 w=70.4 l=70.4
 * 50 ohm input termination
 xterm in gbias sky130_fd_pr__res_generic_po w=4 l=4.19
 * tunes out the gate capacitance across the termination
-.param tune_l=5n
+.param tune_l=4.5n
 xtune in gbias lumped_inductor l={tune_l}
 
 * amplifier
-* gm/ID 9.5, L 0.15, 12 mA: gm 110 mS by the table, about 100 mS at the real VDS
-xcs mid in vss vss sky130_fd_pr__nfet_01v8 w=456 l=0.15 nf=120 ad=132.24 as=132.24 pd=490.8 ps=490.8
+* gm/ID 9.5, L 0.15, 14 mA: gm 133 mS by the table, about 117 mS at the real VDS
+* The stage runs 2 mA above the first cut so that its gain lifts the output P1dB
+* clear of the VGA pair's compression.
+xcs mid in vss vss sky130_fd_pr__nfet_01v8 w=532 l=0.15 nf=140 ad=154.28 as=154.28 pd=572.6 ps=572.6
 * same width as xcs; gate at VDD in active
-xcas out cascode mid vss sky130_fd_pr__nfet_01v8 w=456 l=0.15 nf=120 ad=132.24 as=132.24 pd=490.8 ps=490.8
+xcas out cascode mid vss sky130_fd_pr__nfet_01v8 w=532 l=0.15 nf=140 ad=154.28 as=154.28 pd=572.6 ps=572.6
 
 * load
-* 50 ohm back-termination to VDD
-xback vdd out sky130_fd_pr__res_generic_po w=4 l=4.19
+* back-termination to VDD, 54 ohm at tt
+* Drawn above 50 ohm because the cascode's output conductance sits across it, which
+* centres S22 between the low and high res corners.
+xback vdd out sky130_fd_pr__res_generic_po w=4 l=4.5
 * carries the DC and resonates the drain capacitance
-.param shunt_l=8.5n
+.param shunt_l=7n
 xshunt vdd out lumped_inductor l={shunt_l}
 
 * cascode gate switch
