@@ -13,10 +13,11 @@ xfilter ibias gbias vss sky130_fd_pr__res_high_po w=1.41 l=1
 xbypass ibias precharge gbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 10 pF, 6.5 ohm at 2.45 GHz under the termination
 xdecouple gbias vss sky130_fd_pr__cap_mim_m3_1 w=70.4 l=70.4
-* 50 ohm input termination
-xterm in gbias sky130_fd_pr__res_generic_po w=4 l=4.19
-* tunes out the gate capacitance across the termination
-.param tune_l=5.5n
+* input termination, 55 ohm at tt
+* Drawn above 50 ohm because the gate and the tuning inductor's loss sit across it.
+xterm in gbias sky130_fd_pr__res_generic_po w=4 l=4.6
+* tunes out the gate capacitance and the input SPDT's capacitance across the termination
+.param tune_l=4n
 xtune in gbias lumped_inductor l={tune_l}
 
 * amplifier

@@ -2,8 +2,15 @@
 
 .subckt goldphase rf_in rf_out quad1 quad0 wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 bias_en rf_en precharge vdd vss
 
+* input match
+* A series resonator at 2.4 GHz (7 nH, 0.625 pF). Its MIM capacitor moves with the
+* cap corner, so it turns inductive where the input hybrid's own capacitors run high
+* and capacitive where they run low, which holds S11 over the corners.
+xmatch_l rf_in match_mid lumped_inductor l=7n
+xmatch_c match_mid split_in sky130_fd_pr__cap_mim_m3_1 w=17.53 l=17.53
+
 * input split, isolated port on 50 ohm
-xsplit rf_in in_i in_q in_iso vss hybrid90_lp
+xsplit split_in in_i in_q in_iso vss hybrid90_lp
 xterm_split_iso in_iso vss sky130_fd_pr__res_generic_po w=2 l=2.017
 
 * pick I or Q
