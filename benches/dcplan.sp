@@ -25,10 +25,11 @@ rload rf_out 0 50
 xdut rf_in rf_out quad1 quad0 wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 bias_en rf_en precharge vdd 0 goldphase
 
 * largest level on the passive side of the DC blocks, in mV
-bworst worst 0 v = 1e3*max(max(max(max(abs(v(rf_in)), abs(v(rf_out))), max(abs(v(xdut.in_i)), abs(v(xdut.in_q)))),
+bworst worst 0 v = 1e3*max(max(abs(v(xdut.split_in)), abs(v(xdut.match_mid))),
++ max(max(max(max(abs(v(rf_in)), abs(v(rf_out))), max(abs(v(xdut.in_i)), abs(v(xdut.in_q)))),
 + max(max(abs(v(xdut.in_iso)), abs(v(xdut.buffer_feed))), max(abs(v(xdut.ring_diff)), abs(v(xdut.ring_sum))))),
 + max(max(max(abs(v(xdut.ring_p)), abs(v(xdut.ring_n))), max(abs(v(xdut.interp_p)), abs(v(xdut.interp_n)))),
-+ max(max(abs(v(xdut.interp_p_spare)), abs(v(xdut.interp_n_spare))), abs(v(xdut.driver_feed)))))
++ max(max(abs(v(xdut.interp_p_spare)), abs(v(xdut.interp_n_spare))), abs(v(xdut.driver_feed))))))
 rworst worst 0 1meg
 
 * largest current in the terminations and absorbers on those nodes, in uA, taken at
