@@ -1,0 +1,89 @@
+goldphase bias core loop gain
+
+* supply and mode pins: active
+vsupply vdd 0 {vdd}
+vbias_en bias_en 0 {vdd}
+vrf_en rf_en 0 {vdd}
+vprecharge precharge 0 0
+
+* bias generator, reference currents through ammeters
+xbias bias_en rf_en precharge ibuf_out idac_out idrv_out vdd 0 bias
+vsense_buf ibuf_out ibuf 0
+vsense_dac idac_out idac 0
+vsense_drv idrv_out idrv 0
+cwire_ibuf ibuf 0 80f
+cwire_idac idac 0 80f
+cwire_idrv idrv 0 80f
+
+* test currents into the two gate lines of the core
+* The loop lies wholly inside the bias cell, so it is not cut. Each gate line is driven in
+* turn instead, and the loop gain is taken from the 2 x 2 impedance matrix of the two lines.
+iinject_vn 0 xbias.vn dc 0 ac 1
+iinject_vp 0 xbias.vp dc 0 ac 0
+
+* input buffer between DC blocks, 50 ohm passives on either side
+rbuffer_source buffer_feed 0 50
+xblock_buffer_in buffer_feed buffer_gate sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xbuffer buffer_gate buffer_out ibuf rf_en precharge vdd 0 buffer
+xblock_buffer_out buffer_out ring_diff sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+rbuffer_load ring_diff 0 50
+
+* VGA pair in state 4 (wa = wb = 11) on the ring outputs
+rring_p ring_p 0 50
+rring_n ring_n 0 50
+xblock_vga_p ring_p vga_in_p sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xblock_vga_n ring_n vga_in_n sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xvga vga_in_p vga_in_n a_p a_n b_p b_n vdd 0 vdd vdd vdd 0 vdd vdd idac rf_en vga_gate_bias vdd 0 vga_pair
+xtune_vga_p vga_in_p vga_gate_bias lumped_inductor l=5n
+xtune_vga_n vga_in_n vga_gate_bias lumped_inductor l=5n
+
+* interpolator shunt inductors carry the VGA current
+xshunt_a_p a_p vdd lumped_inductor l=1.345n
+xshunt_a_n a_n vdd lumped_inductor l=1.345n
+xshunt_b_p b_p vdd lumped_inductor l=1.345n
+xshunt_b_n b_n vdd lumped_inductor l=1.345n
+
+* output driver between DC blocks into 50 ohm
+rdriver_source driver_feed 0 50
+xblock_driver_in driver_feed driver_gate sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xdriver driver_gate driver_out idrv rf_en precharge vdd 0 driver
+xblock_out driver_out rf_out sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+rload rf_out 0 50
+
+.save v(xbias.vn) v(xbias.vp) i(vsense_buf) i(vsense_dac) i(vsense_drv)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* check the operating point
+op
+let lowest = 1
+let highest = 0
+foreach ammeter vsense_buf vsense_dac vsense_drv
+  let current = i($ammeter)
+  echo "bias loop bench: $ammeter carries $&current A"
+  let lowest = lowest + (current - lowest) * (current lt lowest)
+  let highest = highest + (current - highest) * (current gt highest)
+end
+let lowest_ua = lowest * 1e6
+let highest_ua = highest * 1e6
+
+* Write no data unless every reference current lies between 50 and 200 uA, because a core
+* stuck near zero current has almost no loop gain and would pass.
+if (lowest_ua gt 50) and (highest_ua lt 200)
+  * drive vn
+  ac dec 20 1 10e9
+  wrdata loop_vn.dat v(xbias.vn) v(xbias.vp)
+
+  * drive vp
+  alter @iinject_vn[acmag] = 0
+  alter @iinject_vp[acmag] = 1
+  ac dec 20 1 10e9
+  wrdata loop_vp.dat v(xbias.vn) v(xbias.vp)
+  echo "bias loop bench: AC runs done"
+else
+  echo "bias loop bench: no data, a reference current is outside 50 to 200 uA ($&lowest_ua to $&highest_ua uA)"
+end
+.endc
+.end
