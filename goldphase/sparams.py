@@ -71,18 +71,31 @@ def in_band(network):
     return network[inside]
 
 
+def worst_reflections(band):
+    """Worst S11 and S22 in dB over the band of each network, one network a state."""
+    if not band:
+        raise WaveError("no state to reduce")
+    inside = [in_band(network) for network in band]
+    return (np.array([network.s_db[:, 0, 0].max() for network in inside]),
+            np.array([network.s_db[:, 1, 1].max() for network in inside]))
+
+
+def reflections(band):
+    """The worst S11 and S22 over every state and the band."""
+    s11, s22 = worst_reflections(band)
+    return {"s11_max_db": float(s11.max()), "s22_max_db": float(s22.max())}
+
+
 def figures(band, wide):
     """The figures of the S-parameter rows from per-state networks (lists of 32)."""
     if len(band) != states.STATES or len(wide) != states.STATES:
         raise WaveError(f"need {states.STATES} states of each sweep")
     gains = np.array([at_center(network) for network in band])
-    inside = [in_band(network) for network in band]
     return {
         "phase_rms_deg": states.phase_rms_deg(gains),
         "gain_rms_db": states.gain_rms_db(gains),
         "gain_mean_db": states.gain_mean_db(gains),
-        "s11_max_db": float(max(network.s_db[:, 0, 0].max() for network in inside)),
-        "s22_max_db": float(max(network.s_db[:, 1, 1].max() for network in inside)),
+        **reflections(band),
         "mu_min": float(min(mu(network).min() for network in [*wide, *band])),
     }, gains
 
@@ -99,10 +112,48 @@ def state_table(gains):
     return "\n".join(rows)
 
 
+def reflection_table(numbers, band):
+    s11, s22 = worst_reflections(band)
+    rows = ["state  wa  wb  q1 q0  s11_max_db  s22_max_db"]
+    for state, first, second in zip(numbers, s11, s22):
+        wa, wb = states.weights(state)
+        quad1, quad0 = states.quadrant(state)
+        rows.append(f"{state:5d} {wa:3d} {wb:3d} {quad1:3d} {quad0:2d} {first:11.2f} {second:11.2f}")
+    return "\n".join(rows)
+
+
+def state_numbers(text):
+    """State numbers from a comma-separated list, such as 0,8,16,24."""
+    try:
+        numbers = [int(word) for word in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of states") from None
+    if any(not 0 <= number < states.STATES for number in numbers) or len(set(numbers)) != len(numbers):
+        raise argparse.ArgumentTypeError(f"{text!r} holds a state outside 0 to {states.STATES - 1} or a state twice")
+    return numbers
+
+
 def main():
     parser = argparse.ArgumentParser(description="Reduce the sparams bench's AC runs to its figures.")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
-    folder = Path(parser.parse_args().folder)
+    parser.add_argument("--reflections", type=state_numbers, metavar="STATES",
+                        help="read only the band sweeps of these states (such as 0,8,16,24) and print their worst S11 and S22")
+    arguments = parser.parse_args()
+    folder = Path(arguments.folder)
+    if arguments.reflections:
+        numbers = arguments.reflections
+        print(f"reading {2 * len(numbers)} AC runs in {folder}", flush=True)
+        try:
+            band = [load(folder, state, "band") for state in numbers]
+            values = reflections(band)
+            table = reflection_table(numbers, band)
+        except (WaveError, ValueError) as error:
+            sys.exit(f"sparams: {error}")
+        (folder / "reflections.txt").write_text(table + "\n")
+        print(table)
+        for name, value in values.items():
+            print(f"{name} = {value:.4f}")
+        return
     print(f"reading 128 AC runs in {folder}", flush=True)
     try:
         band = [load(folder, state, "band") for state in range(states.STATES)]

@@ -1,6 +1,8 @@
 """S-parameter reduction against hand-worked networks."""
 
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -119,3 +121,44 @@ def test_band_without_centre_point_fails():
     band = [network([[0.1, 0.01], [0.5, 0.1]], frequencies=(2.40e9, 2.42e9, 2.5e9)) for _ in range(32)]
     with pytest.raises(WaveError):
         sparams.figures(band, band)
+
+
+@pytest.mark.parametrize("order", [(0.3, 0.5), (0.5, 0.3)])
+def test_reflections_of_some_states_in_both_orders(order):
+    band = [network([[0.1, 0.01], [0.5, 0.05]]) for _ in range(4)]
+    band[1] = network([[order[0], 0.01], [0.5, order[1]]])
+    band[3] = network([[order[1], 0.01], [0.5, order[0]]])
+    values = sparams.reflections(band)
+    assert values["s11_max_db"] == pytest.approx(20 * np.log10(0.5))
+    assert values["s22_max_db"] == pytest.approx(20 * np.log10(0.5))
+
+
+def run_reduction(folder, *arguments):
+    return subprocess.run([sys.executable, "-m", "goldphase.sparams", str(folder), *arguments],
+                          capture_output=True, text=True, cwd=Path(__file__).resolve().parents[1])
+
+
+def test_reflections_command_on_the_lpad(tmp_path):
+    # the L-pad as states 0 and 8: S11 = 3/7 and S22 = -1/7
+    for drive in (1, 2):
+        shutil.copy(CASES / f"sp_0_{drive}_band.dat", tmp_path / f"sp_0_{drive}_band.dat")
+        shutil.copy(CASES / f"sp_0_{drive}_band.dat", tmp_path / f"sp_8_{drive}_band.dat")
+    result = run_reduction(tmp_path, "--reflections", "0,8")
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(printed["s11_max_db"]) == pytest.approx(20 * np.log10(3 / 7), abs=1e-3)
+    assert float(printed["s22_max_db"]) == pytest.approx(20 * np.log10(1 / 7), abs=1e-3)
+
+
+def test_reflections_command_with_a_missing_state_fails(tmp_path):
+    for drive in (1, 2):
+        shutil.copy(CASES / f"sp_0_{drive}_band.dat", tmp_path / f"sp_0_{drive}_band.dat")
+    result = run_reduction(tmp_path, "--reflections", "0,8")
+    assert result.returncode != 0
+    assert "s11_max_db" not in result.stdout
+
+
+@pytest.mark.parametrize("states_text", ["0,x", "0,32", "8,8"])
+def test_garbled_state_list_fails(tmp_path, states_text):
+    result = run_reduction(tmp_path, "--reflections", states_text)
+    assert result.returncode != 0

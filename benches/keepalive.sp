@@ -1,0 +1,78 @@
+goldphase port match in keep-alive
+
+.include ../spice/goldphase.sp
+.csparam high={vdd}
+
+* supply and mode: keep-alive
+vsupply vdd 0 {vdd}
+vbias_en bias_en 0 {vdd}
+vrf_en rf_en 0 0
+vprecharge precharge 0 0
+
+* state pins, set by the loop below
+vquad1 quad1 0 0
+vquad0 quad0 0 0
+vwa3 wa3 0 0
+vwa2 wa2 0 0
+vwa1 wa1 0 0
+vwa0 wa0 0 0
+vwb3 wb3 0 0
+vwb2 wb2 0 0
+vwb1 wb1 0 0
+vwb0 wb0 0 0
+
+* 50 ohm ports, 1 V open circuit
+vport1 source1 0 dc 0 ac 1
+rport1 source1 rf_in 50
+vport2 source2 0 dc 0 ac 0
+rport2 source2 rf_out 50
+
+xdut rf_in rf_out quad1 quad0 wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 bias_en rf_en precharge vdd 0 goldphase
+
+.control
+set wr_singlescale
+set wr_vecnames
+* Take steps 0 and 4 of every quadrant, so that each SPDT throw and two weight pairs are seen.
+* The post command lists the same states.
+foreach state 0 4 8 12 16 20 24 28
+  * work out the pins of this state
+  setplot const
+  let k = $state
+  let step = k - 8*floor(k/8)
+  let wa = floor(15*cos(step*11.25*pi/180) + 0.5)
+  let wb = floor(15*sin(step*11.25*pi/180) + 0.5)
+  let pin_quad1 = high*floor(k/16)
+  let pin_quad0 = high*(floor(k/8) - 2*floor(k/16))
+  let pin_wa3 = high*(floor(wa/8) - 2*floor(wa/16))
+  let pin_wa2 = high*(floor(wa/4) - 2*floor(wa/8))
+  let pin_wa1 = high*(floor(wa/2) - 2*floor(wa/4))
+  let pin_wa0 = high*(wa - 2*floor(wa/2))
+  let pin_wb3 = high*(floor(wb/8) - 2*floor(wb/16))
+  let pin_wb2 = high*(floor(wb/4) - 2*floor(wb/8))
+  let pin_wb1 = high*(floor(wb/2) - 2*floor(wb/4))
+  let pin_wb0 = high*(wb - 2*floor(wb/2))
+  alter vquad1 dc = $&pin_quad1
+  alter vquad0 dc = $&pin_quad0
+  alter vwa3 dc = $&pin_wa3
+  alter vwa2 dc = $&pin_wa2
+  alter vwa1 dc = $&pin_wa1
+  alter vwa0 dc = $&pin_wa0
+  alter vwb3 dc = $&pin_wb3
+  alter vwb2 dc = $&pin_wb2
+  alter vwb1 dc = $&pin_wb1
+  alter vwb0 dc = $&pin_wb0
+
+  * drive port 1
+  alter @vport1[acmag] = 1
+  alter @vport2[acmag] = 0
+  ac lin 21 2.4e9 2.5e9
+  wrdata sp_{$state}_1_band.dat v(rf_in) v(rf_out)
+
+  * drive port 2
+  alter @vport1[acmag] = 0
+  alter @vport2[acmag] = 1
+  ac lin 21 2.4e9 2.5e9
+  wrdata sp_{$state}_2_band.dat v(rf_in) v(rf_out)
+  destroy all
+end
+.endc
