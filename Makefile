@@ -5,7 +5,7 @@ CONFIG := signoff/goldphase.toml
 CORNER ?= tt
 BENCH ?= sparams
 
-.PHONY: main check deps gmid sizing bench signoff clean
+.PHONY: main check deps gmid sizing bench signoff crossings clean
 
 # Run the whole chain at typical and print the 32-state table
 main: deps gmid
@@ -40,6 +40,20 @@ bench:
 # Run the whole sign-off
 signoff: deps gmid
 	signoff run $(CONFIG)
+
+# Run the shortest bench of each block at the crossed corners, outside CI
+# A run that fails does not stop the others, so that the table shows every crossing.
+CROSSING_BENCHES := sparams hybrids dcplan bias wake bias_loop keepalive
+
+crossings: deps gmid
+	rm -rf build/crossings && mkdir -p build/crossings
+	for corner in $$($(PYTHON) -m goldphase.crossings corners); do \
+		echo "crossings: $$corner"; \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 \
+			|| echo "crossings: signoff sim failed at $$corner, see build/crossings/$$corner.log"; \
+	done
+	$(PYTHON) -m goldphase.crossings table build/crossings $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build
