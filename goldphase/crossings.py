@@ -35,7 +35,7 @@ def expected_rows(rows, benches):
     chosen = [row for row in rows if row["figure"].split(".")[0] in benches and "samples" not in row]
     if not chosen:
         raise TableError(f"no row takes a figure of {', '.join(benches)}")
-    return chosen
+    return sorted(chosen, key=lambda row: benches.index(row["figure"].split(".")[0]))
 
 
 def read_run(folder, rows):
@@ -96,10 +96,10 @@ def build_table(folder, corners, rows):
              "|---|---|---|" + "---|" * len(corners)]
     for row in rows:
         limits = [f"min {row['min']}" if "min" in row else "", f"max {row['max']}" if "max" in row else ""]
-        limit = " ".join(part for part in limits if part) or "none"
+        unit = row.get("unit", "")
+        limit = " ".join(part for part in [*limits, unit] if part) or "none"
         if row.get("stretch"):
             limit += " (stretch)"
-        unit = row.get("unit", "")
         entries = []
         for corner in corners:
             values, statuses = results[corner]
@@ -108,7 +108,7 @@ def build_table(folder, corners, rows):
             entries.append(cell(value, unit, status))
             if value is None or not status.startswith("met"):
                 misses.append((corner, row, value, status))
-        lines.append(f"| {row['name']} | {row['figure']} | {limit} {unit} | " + " | ".join(entries) + " |")
+        lines.append(f"| {row['name']} | {row['figure']} | {limit} | " + " | ".join(entries) + " |")
     lines += ["", "Misses by crossing:", ""]
     for corner in corners:
         found = [f"{row['name']} ({cell(value, row.get('unit', ''), status)})"
