@@ -42,7 +42,8 @@ signoff: deps gmid
 	signoff run $(CONFIG)
 
 # Run the shortest bench of each block at the crossed corners, outside CI
-# A run that fails does not stop the others, so that the table shows every crossing.
+# signoff sim exits non-zero on a missed row as well as on a failed run. Neither stops the
+# loop, so that the table shows every crossing.
 CROSSING_BENCHES := sparams hybrids dcplan bias wake bias_loop keepalive
 
 crossings: deps gmid
@@ -51,7 +52,7 @@ crossings: deps gmid
 		echo "crossings: $$corner"; \
 		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
 			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 \
-			|| echo "crossings: signoff sim failed at $$corner, see build/crossings/$$corner.log"; \
+			|| echo "crossings: a row missed or a run failed at $$corner, see build/crossings/$$corner.log"; \
 	done
 	$(PYTHON) -m goldphase.crossings table build/crossings $(CROSSING_BENCHES)
 
