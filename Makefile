@@ -4,11 +4,12 @@ PYTHON ?= python3
 CONFIG := signoff/goldphase.toml
 CORNER ?= tt
 BENCH ?= sparams
+JOBS ?= 2
 
-.PHONY: main check deps gmid sizing bench signoff layout layout-plot clean
+.PHONY: main check deps gmid sizing bench signoff layout layout-plot crossings clean
 
 # Run the whole chain at typical and print the 32-state table
-main: deps gmid
+main: deps gmid layout
 	signoff sim $(CONFIG) sparams --corner tt --samples 0
 	cat build/signoff/goldphase.sim.sparams/spec/sparams/tt/states.txt
 
@@ -34,7 +35,7 @@ sizing: gmid
 	$(PYTHON) -m goldphase.sizing
 
 # Run one bench at one corner, for example make bench BENCH=wake CORNER=ss_cold
-bench:
+bench: deps gmid layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Draw the VGA pair from the kit's device generators
@@ -49,8 +50,23 @@ layout-plot: build/gds/vga_pair.gds
 	$(PYTHON_EXE) layout/plot.py
 
 # Run the whole sign-off
-signoff: deps gmid
+signoff: deps gmid layout
 	signoff run $(CONFIG)
+
+# Run the shortest bench of each block at the crossed corners, outside CI
+# signoff sim exits non-zero on a missed row as well as on a failed run. Neither stops the
+# loop, so that the table shows every crossing.
+CROSSING_BENCHES := sparams hybrids dcplan bias wake bias_loop keepalive
+
+crossings: deps gmid layout
+	rm -rf build/crossings && mkdir -p build/crossings
+	for corner in $$($(PYTHON) -m goldphase.crossings corners); do \
+		echo "crossings: $$corner"; \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
+			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 \
+			|| echo "crossings: a row missed or a run failed at $$corner, see build/crossings/$$corner.log"; \
+	done
+	$(PYTHON) -m goldphase.crossings table build/crossings $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build
