@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor-level chain was
-built, with its cause and the fix that was taken.
+Each entry is a failure met while the transistor-level chain was built,
+its corners closed and the VGA pair drawn, with its cause and the fix that
+was taken.
 
 Blocks
 ------
@@ -68,6 +69,38 @@ SPDT series switches
    Series switches of 200 um lost 0.77 dB at ss_cold. At 150 um they lose
    0.70 dB, inside the 0.8 dB budget.
 
+Output P1dB missed by 0.05 dB
+   The first chain gave -6.05 dBm at tt. Probing every stage at the
+   compression step showed the VGA input pair giving 0.9 of the 1 dB (the
+   VGA outputs swing only 70 to 90 mV) and the driver 0.03 dB. The driver
+   now runs at 14 mA instead of 12 mA at the same gm/ID, which adds 1.1 dB
+   of gain after the VGA pair and gives -4.64 dBm for 3.6 mW more at tt.
+   Running every VGA unit at 0.9 mA instead gave only -5.10 dBm for
+   5.1 mW, and a wider driver at 12 mA gave -5.33 dBm, so neither was taken.
+
+S11 within 0.3 dB of its limit at high cap
+   The low-pass input hybrid set it. Its capacitors were drawn 5.5% large
+   for the phase balance, and the kit's MIM rises about 11% at cap high, so
+   they sat about 17% high and the hybrid looked like 36 - j16 ohm at ss.
+   The SPDT throw capacitance and a buffer termination reading 41 ohm at ff
+   added the rest. A series resonator at rf_in (7 nH and a 0.625 pF MIM)
+   turns inductive exactly where the hybrid's MIM runs high, because its
+   own capacitor tracks the same corner. The buffer termination is drawn at
+   55 ohm with 4 nH of tuning. S11 is now -15.8 dB or better at every
+   locked corner. Shunt inductors on the SPDT throws gained only 0.4 dB and
+   were not kept.
+
+Hybrids alone at 2.07 deg at ss_cold
+   Centring the capacitors alone (the first attempt, best 2.08 deg) cannot
+   balance an 11.5% MIM move while the lumped inductors stay put. The
+   second attempt centres the inductors as well (input hybrid 2.154 and
+   3.046 nH with 3.57 pF, interpolators 1.284 nH with capacitors 11.5%
+   above nominal) and gives 1.645 deg worst. A point that reached 1.40 deg
+   pulled the input hybrid to about 43 ohm and cost S11 about 3 dB, so a
+   point between the two was taken. The third attempt, two-section
+   branch-lines centred the same way, gave 1.41 deg for 0.42 dB more loss
+   in each hybrid and three more inductors per hybrid, and was not taken.
+
 Layout of the VGA pair
 ----------------------
 
@@ -96,6 +129,26 @@ Resistance of the RF lines
    estimated 25 deg at 2.45 GHz. The input and output lines run on 1.2 um
    metal 4 (about 10 ohm). The extraction is capacitance only, so this
    estimate is not simulated.
+
+Benches
+-------
+
+The bias loop cannot be cut from a bench
+   ngspice 45 places the 0 V sources of ``.probe`` only on top-level
+   instances, so a break inside the bias cell would need an edit of the
+   cell. The bias_loop bench instead drives a test current into each of the
+   core's two gate lines and takes z12 z21 / (z11 z22), which keeps every
+   impedance of the loop. A scratch break at the gate of xm3, with a replica
+   load, gave the same 0.5326 at tt.
+
+signoff sim exits non-zero on a missed row
+   The first ``make crossings`` stopped on the first crossing that missed
+   a row. The loop now carries on and reports each such crossing, so the
+   table shows every one.
+
+Two signoff sim runs of one bench collide
+   A second run stops with "another run is using build/signoff/...". Runs
+   made side by side each get their own ``--out`` folder.
 
 Kit and tools
 -------------
