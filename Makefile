@@ -6,10 +6,10 @@ CORNER ?= tt
 BENCH ?= sparams
 JOBS ?= 2
 
-.PHONY: main check deps gmid sizing bench signoff layout layout-plot crossings clean
+.PHONY: main check deps gmid sizing bench signoff layout extract layout-plot crossings clean
 
 # Run the whole chain at typical and print the 32-state table
-main: deps gmid layout
+main: deps gmid layout extract
 	signoff sim $(CONFIG) sparams --corner tt --samples 0
 	cat build/signoff/goldphase.sim.sparams/spec/sparams/tt/states.txt
 
@@ -35,7 +35,7 @@ sizing: gmid
 	$(PYTHON) -m goldphase.sizing
 
 # Run one bench at one corner, for example make bench BENCH=wake CORNER=ss_cold
-bench: deps gmid layout
+bench: deps gmid layout extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Draw the VGA pair from the kit's device generators
@@ -45,27 +45,36 @@ build/gds/vga_pair.gds: layout/vga_pair.py layout/devices.tcl build/deps.stamp
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl
 	$(PYTHON) layout/vga_pair.py
 
+# Extract the drawn VGA pair, capacitance only, with each device's fingers merged
+extract: build/pex/vga_pair.spice
+
+build/pex/vga_pair.spice: build/gds/vga_pair.gds layout/extract.tcl
+	mkdir -p build/pex
+	cd build/pex && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/extract.tcl > extract.log
+	grep -q '^.subckt vga_pair in_p ' $@
+
 # Redraw doc/vga_pair_layout.png from the GDS; the klayout module comes with $PYTHON_EXE
 layout-plot: build/gds/vga_pair.gds
 	$(PYTHON_EXE) layout/plot.py
 
 # Run the whole sign-off
-signoff: deps gmid layout
+signoff: deps gmid layout extract
 	signoff run $(CONFIG)
 
 # Run the shortest bench of each block at the crossed corners, outside CI
 # signoff sim exits non-zero on a missed row as well as on a failed run. Neither stops the
-# loop, so that the table shows every crossing.
+# other crossings, so that the table shows every one. CROSSINGS runs go side by side, each
+# on JOBS cores and in its own folder.
 CROSSING_BENCHES := sparams hybrids dcplan bias wake bias_loop keepalive
+CROSSINGS ?= 3
 
-crossings: deps gmid layout
+crossings: deps gmid layout extract
 	rm -rf build/crossings && mkdir -p build/crossings
-	for corner in $$($(PYTHON) -m goldphase.crossings corners); do \
-		echo "crossings: $$corner"; \
-		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
-			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 \
-			|| echo "crossings: a row missed or a run failed at $$corner, see build/crossings/$$corner.log"; \
-	done
+	$(PYTHON) -m goldphase.crossings corners | tr ' ' '\n' | xargs -P $(CROSSINGS) -I CORNER sh -c '\
+		echo "crossings: CORNER"; \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner CORNER --samples 0 -j $(JOBS) \
+			--out build/crossings/CORNER > build/crossings/CORNER.log 2>&1 \
+			|| echo "crossings: a row missed or a run failed at CORNER, see build/crossings/CORNER.log"'
 	$(PYTHON) -m goldphase.crossings table build/crossings $(CROSSING_BENCHES)
 
 clean:
