@@ -39,10 +39,10 @@ xtune_vga_p vga_in_p vga_gate_bias lumped_inductor l=5n
 xtune_vga_n vga_in_n vga_gate_bias lumped_inductor l=5n
 
 * interpolator shunt inductors carry the VGA current
-xshunt_a_p a_p vdd lumped_inductor l=1.345n
-xshunt_a_n a_n vdd lumped_inductor l=1.345n
-xshunt_b_p b_p vdd lumped_inductor l=1.345n
-xshunt_b_n b_n vdd lumped_inductor l=1.345n
+xshunt_a_p a_p vdd lumped_inductor l=1.284n
+xshunt_a_n a_n vdd lumped_inductor l=1.284n
+xshunt_b_p b_p vdd lumped_inductor l=1.284n
+xshunt_b_n b_n vdd lumped_inductor l=1.284n
 
 * output driver between DC blocks into 50 ohm
 rdriver_source driver_feed 0 50

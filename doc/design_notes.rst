@@ -130,6 +130,16 @@ Resistance of the RF lines
    metal 4 (about 10 ohm). The extraction is capacitance only, so this
    estimate is not simulated.
 
+Chain transients five times slower on the extraction
+   Magic extracts every finger of a device as its own transistor, so the
+   VGA pair came back with 1217 devices against the schematic's 355. The
+   wake bench ran about five times slower (a 10 ns piece of it took 72 s
+   against 14 s), and the transient benches alone would have put CI near an
+   hour. The project's own extraction (layout/extract.tcl) is the same
+   capacitance-only Magic extraction with the fingers of each device merged
+   (355 devices, 17 s for the same piece). signoff checks it against the
+   schematic and against its own extraction's capacitance.
+
 Benches
 -------
 
