@@ -206,3 +206,16 @@ machine, of which the whole ``signoff run signoff/goldphase.toml`` took
 the longest single run, about 4.5 minutes a corner on one thread. A second
 ``.ci/run`` in a clean clone of commit 6471204 took 955 s (signoff 927 s)
 and gave the same figures to the last printed digit.
+
+CI over its 30 minute aim
+   ``.ci/run`` in a clean clone of commit 6d02cb0 took 1860 s on this
+   8-core machine. ``signoff run signoff/goldphase.toml`` took 1714 s (the
+   spec check 1527 s, the planted fault 186 s) and
+   ``signoff run signoff/vga_pair.toml`` took 93 s (DRC 27 s, LVS 20 s,
+   extraction 18 s, the dac bench 60 s, the layout fault 32 s). With the
+   extracted VGA pair the wake bench takes 12 to 14 minutes a corner on one
+   thread and the function bench 10 to 11, about 152 CPU minutes in all.
+   signoff starts the runs in the order of the benches in the
+   configuration, so the last two wake runs waited for the function runs
+   and ended the spec check at 1527 s. The wake and function benches now
+   come first, which leaves only two long runs for a second round.

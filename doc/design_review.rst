@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below has a failing case, its
 severity, the fix taken into the plan, and the test or run that covers it.
 The result column gives the outcome of that run in this tree and names the
-run. Runs are of the transistor schematic unless the row says otherwise.
+run. Chain runs simulate the extracted VGA pair with every other block as its
+transistor schematic, unless the row says otherwise.
 
 Plan findings
 -------------
@@ -29,7 +30,7 @@ Plan findings
      - Bench ``hybrids`` (three hybrids alone with kit terminations, ideal
        weights, 32-state RMS), row ``hybrids_phase_error_rms``, and
        ``sparams.phase_rms_deg`` and ``function.phase_rms_deg`` at ff_cold
-       and ss_cold. In the signoff run of .ci/run on commit a03462b: the hybrids alone give 0.91 deg at tt and 2.07 deg at ss_cold, over the 1.8 deg budget (pending); the chain gives 2.93 deg (sparams) and 3.15 deg (function) at ss_cold, and 1.08 and 1.05 deg at ff_cold.
+       and ss_cold. In the signoff run of .ci/run on commit 6d02cb0: the hybrids alone give 0.59 deg at tt and 1.65 deg worst (ff_cold), inside the 1.8 deg budget after the inductors were centred as well as the capacitors; the chain gives 2.61 deg (sparams) and 2.80 deg (function) at ss_cold, and 1.22 and 1.16 deg at ff_cold.
    * - 2
      - A low-pass interpolator would join VDD-biased VGA outputs to the
        terminations through inductors and draw tens of milliamperes, or put
@@ -40,7 +41,7 @@ Plan findings
        return to VDD.
      - Bench ``dcplan`` (DC level of every passive RF node and SPDT throw,
        current in each termination), rows ``dcplan_rf_nodes`` and
-       ``dcplan_terminations``, and ``supply.active_mw`` at tt. In the signoff run of .ci/run on commit a03462b: every passive RF node within 6e-11 mV of 0 V and every termination under 2e-9 uA at all five corners; 80.3 mW at tt. The printout was run in active mode only, not in keep-alive.
+       ``dcplan_terminations``, and ``supply.active_mw`` at tt. In the signoff run of .ci/run on commit 6d02cb0: every passive RF node within 4e-10 mV of 0 V and every termination under 7e-9 uA at all five corners; 83.9 mW at tt. The printout was run in active mode only, not in keep-alive.
    * - 3
      - A model that cascades block gains taken between ideal 50 ohm ports
        cannot see the termination corner, and misses the chain by 2.9 deg.
@@ -66,14 +67,14 @@ Plan findings
      - ``bias.startup_us`` is the worst of three starts: supply ramp,
        bias_en after deep sleep, and bias_en again one clock after it fell
        mid-start.
-     - Bench ``bias`` at every corner. In the signoff run of .ci/run on commit a03462b: 0.14 to 0.28 us, worst at ss_cold. With the core forced to zero at tt the bench printed no figure (a scratch run, not kept as a row).
+     - Bench ``bias`` at every corner. In the signoff run of .ci/run on commit 6d02cb0: 0.14 to 0.29 us, worst at ss_cold. With the core forced to zero at tt the bench printed no figure (a scratch run, not kept as a row).
    * - 6
      - Timed from rf_en, a chain that settles 85 ns after rf_en passes, yet
        wakes 105 ns after the mode pin.
      - high
      - ``wake_ns`` is timed from the mode pin, changed 0.5 ns after a clock
        edge, with rf_en and precharge one clock period later.
-     - Bench ``wake`` at every corner. In the signoff run of .ci/run on commit a03462b: 37.4 to 44.8 ns from the mode pin, worst at ss_cold.
+     - Bench ``wake`` at every corner. In the signoff run of .ci/run on commit 6d02cb0: 39.3 to 48.1 ns from the mode pin, worst at ss_cold.
    * - 7
      - A chain stuck in its zero-current state settles at once onto a dead
        final value and passes the wake and power rows.
@@ -92,12 +93,88 @@ Plan findings
        is pulsed over the last cycles of the start wait, and the bias bench
        carries the stage bias networks.
      - ``bias.deep_wake_error_pct`` at every corner, stage networks
-       attached. In the signoff run of .ci/run on commit a03462b: at most 1.5e-5 % (ss_cold), with buffer, driver and VGA pair attached. Settling of each filter without precharge was estimated (about 30 ns time constant, 1% in 140 ns for the buffer and driver) and measured on the VGA gate bias from an ideal current step (144 ns at ss_cold), not as a row.
+       attached. In the signoff run of .ci/run on commit 6d02cb0: at most 1.6e-5 % (ss_cold), with buffer, driver and VGA pair attached. Settling of each filter without precharge was estimated (about 30 ns time constant, 1% in 140 ns for the buffer and driver) and measured on the VGA gate bias from an ideal current step (144 ns at ss_cold), not as a row.
    * - 9
      - The gain table's rows add to +3.4 dB, not the -0.6 dB it stated.
      - medium
      - Table corrected to +4.0 dB.
-     - ``sparams.gain_mean_db`` at tt. In the signoff run of .ci/run on commit a03462b: +3.36 dB at tt, inside the expected +3 to +4 dB; 0.58 dB at ss_cold is the lowest corner.
+     - ``sparams.gain_mean_db`` at tt. In the signoff run of .ci/run on commit 6d02cb0: +4.31 dB at tt, 0.3 dB above the expected +3 to +4 dB because the driver now runs at 14 mA; +1.61 dB at ss_cold is the lowest corner.
+
+Review of the first cut
+-----------------------
+
+These findings came from a review of the first transistor-level chain, in
+which its CI run was repeated and its sparams bench was run at crossed corners
+and in mismatch at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 10
+     - S11 sat within 0.3 dB of its limit wherever res and cap were high
+       (-10.20 dB at ss_hot, -10.33 dB at ss_cold), whatever the
+       transistors did, so any parasitic on the input path would fail it on
+       the extracted core.
+     - high
+     - The low-pass input hybrid set it: its capacitors ran about 17% high
+       at cap high. A series 7 nH and 0.625 pF MIM resonator at rf_in turns
+       inductive where the MIM runs high, and the buffer termination is
+       drawn at 55 ohm with 4 nH of tuning.
+     - ``sparams`` at every corner. In the signoff run of .ci/run on commit 6d02cb0: S11 -15.8 dB worst (ss_hot),
+       S22 -18.1 dB worst (ff_cold). At the ten crossings of
+       doc/results.md: S11 -15.96 dB and S22 -19.67 dB worst.
+   * - 11
+     - vga_pair held its two 5 nH tuning inductors, which are lumped models
+       outside the drawn core, so the layout could not hold them and LVS
+       could not match.
+     - high
+     - The inductors sit in the parent between the VGA inputs and a new
+       gate_bias pin of vga_pair, and the cell lost its wire estimates.
+     - signoff/vga_pair.toml. In the vga_pair signoff run of .ci/run on
+       commit 6d02cb0: zero DRC errors (KLayout and Magic), LVS match,
+       SIGNOFF PASS.
+   * - 12
+     - Keep-alive must keep the ports matched, and no bench drove the chain
+       in keep-alive.
+     - medium
+     - Bench ``keepalive``: S-parameters with bias_en high and rf_en low in
+       steps 0 and 4 of every quadrant, rows ``keepalive_s11`` and
+       ``keepalive_s22`` at -10 dB.
+     - In the signoff run of .ci/run on commit 6d02cb0: S11 -15.6 dB and S22 -18.4 dB worst (ss_hot). At the
+       crossings: S11 -15.7 dB and S22 -17.6 dB worst (ff_high_rc).
+   * - 13
+     - The bias core's loop was shown stable only in scratch runs.
+     - medium
+     - Bench ``bias_loop``: a test current into each of the core's gate
+       lines gives the loop gain z12 z21 / (z11 z22) from 1 Hz to 10 GHz with
+       every impedance kept, row ``bias_loop_gain`` at 0.8.
+     - In the signoff run of .ci/run on commit 6d02cb0: 0.52 to 0.54, flat to about 1 MHz with no peak. At the
+       crossings: 0.51 to 0.55.
+   * - 14
+     - Mismatch ran at tt alone, where the phase margin is widest.
+     - medium
+     - The mismatch rows run ten samples at tt and at ss_cold.
+     - In the signoff run of .ci/run on commit 6d02cb0: 3.40 deg and 0.67 dB worst at ss_cold, 1.72 deg and
+       0.33 dB at tt.
+   * - 15
+     - Crossed corners (slow and fast transistors against the other passive
+       corner, fast and hot at 1.62 V, slow and cold at 1.98 V, typical
+       transistors against both passive corners, sf and fs).
+     - medium
+     - A first run of the crossings on the first cut's circuits failed only
+       the hybrids' own row, at the three crossings with high res and cap
+       (2.17 deg at ff_cold_high_rc, 2.07 deg at ss_cold_high_vdd, 1.88 deg
+       at tt_high_rc), with S11 at -10.18 dB at ff_high_rc. The fixes of
+       findings 1 and 10 cover both.
+     - ``make crossings`` (outside CI), started on commit a23e6c9: every
+       row met at all ten crossings, the hybrids' own row 1.76 deg worst
+       (ff_cold_high_rc).
 
 Second review of the plan
 -------------------------

@@ -39,7 +39,27 @@ def section(title, rows):
     return lines
 
 
-def document(tables, run):
+def crossings_section(path, run):
+    """The table that make crossings wrote, under a heading that names its run."""
+    text = Path(path).read_text()
+    table = [line for line in text.splitlines() if line.startswith("|") or line.startswith("- ")]
+    if not any(line.startswith("| row |") for line in table):
+        raise ValueError(f"{path} holds no crossings table")
+    return [
+        "## Crossed corners",
+        "",
+        f"From build/crossings/table.md of {run}. These corners are outside CI.",
+        "A row is met at a crossing when its figure there holds the specification's limit.",
+        "",
+        *[line for line in table if line.startswith("|")],
+        "",
+        "Misses by crossing:",
+        "",
+        *[line for line in table if line.startswith("- ")],
+    ]
+
+
+def document(tables, run, crossings=None):
     lines = [
         "# goldphase results at each corner",
         "",
@@ -52,6 +72,8 @@ def document(tables, run):
     ]
     for title, rows in tables:
         lines += ["", *section(title, rows)]
+    if crossings:
+        lines += ["", *crossings_section(*crossings)]
     return "\n".join(lines) + "\n"
 
 
@@ -59,6 +81,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("tables", nargs="+", metavar="NAME=VALUES_CSV")
     parser.add_argument("--run", required=True, help="words that name the run, for the header")
+    parser.add_argument("--crossings", type=Path, help="build/crossings/table.md of make crossings")
+    parser.add_argument("--crossings-run", help="words that name the crossings run")
     arguments = parser.parse_args()
     try:
         tables = []
@@ -67,7 +91,12 @@ def main():
             if not separator:
                 raise ValueError(f"{entry}: expected NAME=VALUES_CSV")
             tables.append((name, read_rows(Path(path))))
-        sys.stdout.write(document(tables, arguments.run))
+        crossings = None
+        if arguments.crossings:
+            if not arguments.crossings_run:
+                raise ValueError("--crossings needs --crossings-run")
+            crossings = (arguments.crossings, arguments.crossings_run)
+        sys.stdout.write(document(tables, arguments.run, crossings))
     except (OSError, ValueError) as error:
         sys.exit(f"report: {error}")
 

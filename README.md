@@ -7,17 +7,19 @@ is weighted ahead of passive interpolation: two current-steering VGAs weight a
 differential copy of the signal with rounded cos and sin codes, and lumped quadrature
 hybrids interpolate between them inside one quadrant, so every active stage works
 between 50 ohm ports and the quadrature is set by passives. The whole chain is built
-at transistor level as ngspice netlists.
+at transistor level as ngspice netlists, and the VGA pair, the core that sets the
+weights, is drawn. Every chain bench simulates the VGA pair from its extracted layout.
 
 ## Block diagram
 
 ```
-          hybrid90_lp     spdt          buffer     hybrid180      vga_pair          2 x hybrid90_hp     spdt         driver
-RF_IN --> [ I  / Q  ] --> [ I or Q ] -C-> [casc] -C-> [ + / - ] -C-> [ A: wa/15 (+,-) ] --> [ p: A+, B+ ] --> [ p or n ] -C-> [casc] -C-> RF_OUT
-          iso on 50R      quad0                      sum on 50R      [ B: wb/15 (+,-) ]     [ n: A-, B- ]     quad1
-                                                                                            spare on 50R
+                  hybrid90_lp     spdt          buffer     hybrid180      vga_pair          2 x hybrid90_hp     spdt         driver
+RF_IN --[L-C]--> [ I  / Q  ] --> [ I or Q ] -C-> [casc] -C-> [ + / - ] -C-> [ A: wa/15 (+,-) ] --> [ p: A+, B+ ] --> [ p or n ] -C-> [casc] -C-> RF_OUT
+                  iso on 50R      quad0                      sum on 50R      [ B: wb/15 (+,-) ]     [ n: A-, B- ]     quad1
+                                                                                                    spare on 50R
 
 -C- is a 10 pF MIM DC block. Every passive RF node sits at 0 V.
+L-C is a series 7 nH and 0.625 pF MIM input match, which holds S11 over the MIM corners.
 bias (constant gm, start-up, keep-alive, deep sleep) feeds the buffer, the VGA pair and the driver.
 ```
 
@@ -26,13 +28,13 @@ bias (constant gm, start-up, keep-alive, deep sleep) feeds the buffer, the VGA p
 | lumped_inductor | spice/lumped_inductor.sp | inductor with a Q of 15 at 2.45 GHz, outside the drawn core |
 | hybrid90_lp | spice/hybrid90_lp.sp | low-pass lumped branch-line, splits I and Q |
 | spdt | spice/spdt.sp | absorptive NMOS SPDT with its select inverter |
-| buffer | spice/buffer.sp | cascode input buffer, 8 mA |
+| buffer | spice/buffer.sp | cascode input buffer, 8 mA, 55 ohm input termination |
 | hybrid180 | spice/hybrid180.sp | lumped rat-race, 4.6 nH and 0.92 pF, 270-degree arm as a high-pass pi |
-| vga_pair | spice/vga_pair.sp | two differential current-steering VGAs with 4-bit DACs, 24 mA |
+| vga_pair | spice/vga_pair.sp, layout/vga_pair.py | two differential current-steering VGAs with 4-bit DACs, 24 mA, drawn |
 | hybrid90_hp | spice/hybrid90_hp.sp | high-pass lumped branch-line, the interpolators |
-| driver | spice/driver.sp | cascode output driver, 12 mA |
+| driver | spice/driver.sp | cascode output driver, 14 mA |
 | bias | spice/bias.sp | constant-gm reference with start-up and deep-sleep cut |
-| goldphase | spice/goldphase.sp | the whole chain with its DC blocks, terminations and decoupling |
+| goldphase | spice/goldphase.sp | the whole chain with its input match, DC blocks, terminations, VGA input tuning and decoupling |
 
 ## Pins and states
 
@@ -50,65 +52,100 @@ wa = round(15 cos(11.25 i deg)) and wb = round(15 sin(11.25 i deg)). State k lag
 state 0 by 11.25 k degrees. Rounding alone leaves 0.35 deg RMS phase error and
 0.23 dB RMS gain error.
 
+## Layout
+
+![vga_pair layout](doc/vga_pair_layout.png)
+
+layout/vga_pair.py draws the VGA pair with gdstk, from device cells that the kit's
+Magic generators make in the build (layout/devices.tcl). The 30 DAC units of both VGAs
+form one row of 32 columns, a dummy at each end, in a common-centroid order that
+interleaves A and B, so the bit ratios and the A to B ratio match. Each column is
+mirrored about the vss line under the tails, with the input pair and the steering
+cascodes of side p above it and side n below, so the input lines (in_p, in_n) and the
+four output lines run symmetric across the array on metal 4, with a vdd line between the
+A and B outputs. The bit drivers and the enable buffer sit on the left, and the
+reference, replica, terminations, gate-bias load and its 5 pF decoupling on the right.
+The cell is 527 by 70 um. The tuning inductors of the VGA inputs are lumped models, so
+they sit in the parent, between the inputs and the gate_bias pin.
+
+layout/extract.tcl extracts the drawn cell with Magic, capacitance only, and merges the
+fingers of each device. signoff checks that netlist against the schematic and against
+its own extraction, and every chain bench simulates it.
+
 ## Results at typical
 
-These figures come from the transistor schematic (no layout is drawn yet), from the
-`signoff run signoff/goldphase.toml` that `.ci/run` made in a clean clone of commit a03462b
-on 2026-12-20, at tt (1.8 V, 27 C). The limits are the
-specification's. Figures at every corner are in doc/results.md.
+These figures come from the `signoff run` of each configuration that `.ci/run` made in a
+clean clone of commit 6d02cb0 on 2026-12-20, at tt (1.8 V, 27 C). Every chain figure
+simulates the drawn VGA pair from its capacitance-only extraction, with every other block
+as its transistor schematic. The hybrids row is the passives alone. The limits are the
+specification's, and the rows marked own are the project's. Figures at every corner and at
+crossed corners are in doc/results.md.
 
-| row | figure | limit | tt |
+| row | figure | limit | tt (worst corner) |
 |---|---|---|---|
-| RMS phase error, 32 states at 2.45 GHz | sparams.phase_rms_deg | 5 deg max | 1.26 deg |
-| RMS gain error about the mean | sparams.gain_rms_db | 1.5 dB max | 0.25 dB |
-| S11, every state, 2.4 to 2.5 GHz | sparams.s11_max_db | -10 dB max | -14.1 dB |
-| S22, every state, 2.4 to 2.5 GHz | sparams.s22_max_db | -10 dB max | -27.0 dB |
-| mean gain | sparams.gain_mean_db | -12 dB min | +3.36 dB |
-| least mu, 0.05 to 10 GHz | sparams.mu_min | 1 min | 1.007 |
-| RMS phase error, worst of 10 mismatch samples | sparams.phase_rms_deg | 5 deg max | 2.16 deg |
-| RMS gain error, worst of 10 mismatch samples | sparams.gain_rms_db | 1.5 dB max | 0.37 dB |
-| RMS phase error in the time domain (function_typical, function) | function.phase_rms_deg | 5 deg max | 1.30 deg |
-| wake from keep-alive, from the mode pin | wake.wake_ns | 100 ns max | 41.3 ns |
-| active power | supply.active_mw | 115 mW max | 80.3 mW |
+| RMS phase error, 32 states at 2.45 GHz | sparams.phase_rms_deg | 5 deg max | 0.98 deg (2.61 deg at ss_cold) |
+| RMS gain error about the mean | sparams.gain_rms_db | 1.5 dB max | 0.24 dB (0.75 dB at ss_hot) |
+| S11, every state, 2.4 to 2.5 GHz | sparams.s11_max_db | -10 dB max | -22.0 dB (-15.8 dB at ss_hot) |
+| S22, every state, 2.4 to 2.5 GHz | sparams.s22_max_db | -10 dB max | -33.9 dB (-18.1 dB at ff_cold) |
+| mean gain | sparams.gain_mean_db | -12 dB min | +4.31 dB (+1.61 dB at ss_cold) |
+| least mu, 0.05 to 10 GHz | sparams.mu_min | 1 min | 1.006 (1.005 at ff_cold) |
+| RMS phase error, worst of 10 mismatch samples | sparams.phase_rms_deg | 5 deg max | 1.72 deg (3.40 deg at ss_cold) |
+| RMS gain error, worst of 10 mismatch samples | sparams.gain_rms_db | 1.5 dB max | 0.33 dB (0.67 dB at ss_cold) |
+| RMS phase error in the time domain (function_typical, function) | function.phase_rms_deg | 5 deg max | 1.02 deg (2.80 deg at ss_cold) |
+| wake from keep-alive, from the mode pin | wake.wake_ns | 100 ns max | 43.7 ns (48.1 ns at ss_cold) |
+| active power | supply.active_mw | 115 mW max | 83.9 mW |
 | keep-alive current (reported) | supply.keepalive_ma | none | 0.79 mA |
-| deep-sleep current (row at ff_hot only) | supply.sleep_ua | 10 uA max | 1.10 uA at ff_hot, without the sequencer |
-| bias start-up, worst of three starts | bias.startup_us | 5 us max | 0.18 us |
-| bias-node error 1 us after deep sleep (stretch) | bias.deep_wake_error_pct | 1 % max | 6e-10 % |
-| output P1dB, maximum-gain state (stretch) | p1db.out_p1db_dbm | -6 dBm min | -6.05 dBm, missed |
+| deep-sleep current (row at ff_hot only) | supply.sleep_ua | 10 uA max | 1.13 uA at ff_hot, without the sequencer |
+| bias start-up, worst of three starts | bias.startup_us | 5 us max | 0.18 us (0.29 us at ss_cold) |
+| bias-node error 1 us after deep sleep (stretch) | bias.deep_wake_error_pct | 1 % max | 8e-10 % |
+| output P1dB, maximum-gain state (stretch) | p1db.out_p1db_dbm | -6 dBm min | -4.66 dBm |
 | model against transistors | model.phase_rms_delta_deg | 1.5 deg max | not built |
 | sequencer bench, reset test, slack and routing | logic.*, flow.* | see the lock | not built |
-| three hybrids alone, ideal chain (own row) | hybrids.phase_rms_differential_deg | 1.8 deg max | 0.91 deg (2.07 deg at ss_cold, missed) |
-| DC on passive RF nodes (own row) | dcplan.rf_node_max_mv | 1 mV max | 4e-11 mV |
-| DC in terminations (own row) | dcplan.termination_max_ua | 20 uA max | 1e-9 uA |
-| settling ahead of ready (own row) | wake.ready_margin_ns | 0 ns min | 38.5 ns |
+| three hybrids alone, ideal chain (own) | hybrids.phase_rms_differential_deg | 1.8 deg max | 0.59 deg (1.65 deg at ff_cold) |
+| DC on passive RF nodes (own) | dcplan.rf_node_max_mv | 1 mV max | 2e-10 mV |
+| DC in terminations (own) | dcplan.termination_max_ua | 20 uA max | 4e-9 uA |
+| settling ahead of ready (own) | wake.ready_margin_ns | 0 ns min | 36.1 ns (31.7 ns at ss_cold) |
+| bias core loop gain (own) | bias_loop.loop_gain_max | 0.8 max | 0.53 (0.54 at ff_hot) |
+| S11 in keep-alive (own) | keepalive.s11_max_db | -10 dB max | -22.3 dB (-15.6 dB at ss_hot) |
+| S22 in keep-alive (own) | keepalive.s22_max_db | -10 dB max | -25.5 dB (-18.4 dB at ss_hot) |
+| DAC integral nonlinearity, vga_pair alone (own) | dac.inl_max_lsb | 0.5 LSB max | 0.036 LSB (0.056 at ff_hot, 0.077 in 10 mismatch samples) |
 
-The run ended SIGNOFF OPEN: every transistor row of the specification is met at all
-five corners, and what is open is listed in signoff/pending (the model, the sequencer
-and its flow, the vga_pair layout, the datasheet, three planted faults, and the
-hybrids' own row at ss_cold). One planted circuit fault (the I and Q throws of the
-input SPDT swapped) makes the phase-error row fail in signoff's faults check.
+The goldphase run ended SIGNOFF OPEN: every row that is built is met at all five corners
+and in mismatch at tt and ss_cold, and what is open is listed in signoff/pending (the
+model, the sequencer and its flow, the datasheet and two planted faults). The vga_pair run
+ended SIGNOFF PASS, with zero DRC errors in the KLayout deck and in Magic, an LVS match
+and its linearity rows met. Two planted faults are caught: the I and Q throws of the
+input SPDT swapped (phase_error_rms fails) and one unit of bit 2 of VGA A drawn on the
+bit 1 steering lines (LVS fails).
 
 ## Set-up
 
-On a fresh machine of the project's kind (ngspice, the sky130A PDK under $PDK_ROOT and
-the `signoff` command are installed there):
+On a fresh machine of the project's kind (ngspice, Magic, netgen, KLayout, the sky130A
+PDK under $PDK_ROOT and the `signoff` command are installed there):
 
 ```
-make          # the whole chain at tt: sparams bench, prints the 32-state table of gain and phase
-make check    # the tests of the measurement and sizing code
+make          # the whole chain at tt: draws and extracts the VGA pair, runs the sparams bench, prints the 32-state table
+make check    # the tests of the measurement, sizing and table code
 ```
 
-`make signoff` runs the whole sign-off, and `make bench BENCH=wake CORNER=ss_cold` runs
-one bench at one corner. `make sizing` prints every block's device widths from its
-gm/ID targets and the widths that the netlists carry.
+`make signoff` runs the whole sign-off of the chain, and `make bench BENCH=wake
+CORNER=ss_cold` runs one bench at one corner. `make layout` writes
+build/gds/vga_pair.gds, `make extract` its netlist, and `make layout-plot` redraws
+doc/vga_pair_layout.png. `make sizing` prints every block's device widths from its
+gm/ID targets and the widths that the netlists carry. `make crossings` runs the
+shortest bench of each block at crossed corners that CI does not run (benches/crossings.toml)
+and writes build/crossings/table.md.
 
 The project needs the `signoff` command, which runs the benches at the corners and in
-mismatch, holds each figure to the specification and prints a verdict as its last
-line. Only SIGNOFF PASS is signed off. What is not met or not built yet is listed in
-signoff/pending, which CI prints. The Python packages are in requirements.txt
-(NumPy, scikit-rf, pytest).
+mismatch, checks the drawn VGA pair's DRC and LVS, holds each figure to the
+specification and prints a verdict as its last line. Only SIGNOFF PASS is signed off.
+What is not met or not built yet is listed in signoff/pending, which CI prints. The
+Python packages are in requirements.txt (NumPy, scikit-rf, pytest, gdstk).
 
 ## Benches
+
+The chain benches run in signoff/goldphase.toml, and the VGA pair's own bench in
+signoff/vga_pair.toml.
 
 | bench | analysis | figures |
 |---|---|---|
@@ -120,6 +157,9 @@ signoff/pending, which CI prints. The Python packages are in requirements.txt
 | p1db | transient with a stepped input in the maximum-gain state | out_p1db_dbm |
 | hybrids | AC of the three hybrids alone on kit terminations, composed into the ideal 32-state chain | phase_rms_differential_deg |
 | dcplan | transient operating point of the passive RF nodes in active mode | rf_node_max_mv termination_max_ua |
+| bias_loop | AC, a test current into each gate line of the bias core, 1 Hz to 10 GHz, stage bias networks attached | loop_gain_max |
+| keepalive | AC in keep-alive, steps 0 and 4 of every quadrant, 2.4 to 2.5 GHz, reduced with scikit-rf | s11_max_db s22_max_db |
+| dac (signoff/vga_pair.toml) | AC of the VGA pair between a 50 ohm differential source and its interpolator loads, codes 0 to 15 of each VGA | inl_max_lsb |
 
 The design review of the plan, with the test or run that covers each finding, is in
 doc/design_review.rst. Design failures met on the way, with cause and fix, are in
