@@ -137,8 +137,8 @@ Chain transients five times slower on the extraction
    against 14 s), and the transient benches alone would have put CI near an
    hour. The project's own extraction (layout/extract.tcl) is the same
    capacitance-only Magic extraction with the fingers of each device merged
-   (355 devices, 17 s for the same piece). signoff checks it against the
-   schematic and against its own extraction's capacitance.
+   (355 devices, 17 s for the same piece). signoff matches it to the
+   schematic and compares its capacitance with signoff's own extraction.
 
 Benches
 -------
@@ -207,7 +207,7 @@ the longest single run, about 4.5 minutes a corner on one thread. A second
 ``.ci/run`` in a clean clone of commit 6471204 took 955 s (signoff 927 s)
 and gave the same figures to the last printed digit.
 
-CI over its 30 minute aim
+CI at its 30 minute aim
    ``.ci/run`` in a clean clone of commit 6d02cb0 took 1860 s on this
    8-core machine. ``signoff run signoff/goldphase.toml`` took 1714 s (the
    spec check 1527 s, the planted fault 186 s) and
@@ -218,4 +218,10 @@ CI over its 30 minute aim
    signoff starts the runs in the order of the benches in the
    configuration, so the last two wake runs waited for the function runs
    and ended the spec check at 1527 s. The wake and function benches now
-   come first, which leaves only two long runs for a second round.
+   come first, which leaves only two long runs for a second round. A second
+   ``.ci/run`` in a clean clone of commit a3b9707, with that order, took
+   1782 s (the goldphase sign-off 1652 s with the spec check at 1462 s, the
+   vga_pair sign-off 86 s), just inside the 30 minute aim with little to
+   spare. Its figures equal the first run's to the last printed digit, but
+   for the bias_recovery and dcplan figures at the solver's floor (around
+   1e-10), which moved in their second or third digit.

@@ -59,7 +59,8 @@ state 0 by 11.25 k degrees. Rounding alone leaves 0.35 deg RMS phase error and
 layout/vga_pair.py draws the VGA pair with gdstk, from device cells that the kit's
 Magic generators make in the build (layout/devices.tcl). The 30 DAC units of both VGAs
 form one row of 32 columns, a dummy at each end, in a common-centroid order that
-interleaves A and B, so the bit ratios and the A to B ratio match. Each column is
+interleaves A and B, so the bit ratios and the A to B ratio match. The two LSB units
+sit half a pitch either side of the centre. Each column is
 mirrored about the vss line under the tails, with the input pair and the steering
 cascodes of side p above it and side n below, so the input lines (in_p, in_n) and the
 four output lines run symmetric across the array on metal 4, with a vdd line between the
@@ -69,8 +70,8 @@ The cell is 527 by 70 um. The tuning inductors of the VGA inputs are lumped mode
 they sit in the parent, between the inputs and the gate_bias pin.
 
 layout/extract.tcl extracts the drawn cell with Magic, capacitance only, and merges the
-fingers of each device. signoff checks that netlist against the schematic and against
-its own extraction, and every chain bench simulates it.
+fingers of each device. signoff matches that netlist to the schematic and compares its
+capacitance with signoff's own extraction, and every chain bench simulates it.
 
 ## Results at typical
 
