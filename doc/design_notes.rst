@@ -160,6 +160,12 @@ Two signoff sim runs of one bench collide
    A second run stops with "another run is using build/signoff/...". Runs
    made side by side each get their own ``--out`` folder.
 
+New input-match nodes in the DC plan bench
+   Adding split_in and match_mid to the largest-level expression of the
+   dcplan bench first left its nested max() calls unbalanced, and ngspice
+   stopped with "bad node type". The new nodes now sit in one max() around
+   the old expression, and the bench runs at every corner.
+
 Kit and tools
 -------------
 
