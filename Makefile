@@ -6,7 +6,7 @@ CORNER ?= tt
 BENCH ?= sparams
 JOBS ?= 2
 
-.PHONY: main check deps gmid sizing bench signoff layout extract layout-plot crossings clean
+.PHONY: main check deps gmid sizing bench signoff layout extract layout-plot crossings touchstone plots clean
 
 # Run the whole chain at typical and print the 32-state table
 main: deps gmid layout extract
@@ -76,6 +76,23 @@ crossings: deps gmid layout extract
 			--out build/crossings/CORNER > build/crossings/CORNER.log 2>&1 \
 			|| echo "crossings: a row missed or a run failed at CORNER, see build/crossings/CORNER.log"'
 	$(PYTHON) -m goldphase.crossings table build/crossings $(CROSSING_BENCHES)
+
+# Write one Touchstone file a state at typical, from a 10 MHz sweep of the sparams bench
+TOUCHSTONE_RUN := build/touchstone/run/spec/sparams/tt_fine_1.0
+
+touchstone: deps gmid layout extract
+	rm -rf build/touchstone
+	signoff sim $(CONFIG) sparams --corner tt --samples 0 --at fine=1 --out build/touchstone/run
+	$(PYTHON) -m goldphase.touchstone $(TOUCHSTONE_RUN) --run "make touchstone (sparams bench at tt, fine=1)"
+
+# Redraw the datasheet's plots: SPEC is the spec folder of a signoff run at the five corners,
+# and RUN names that run
+SPEC ?= build/signoff/goldphase/spec
+RUN ?= signoff run in this tree
+
+plots:
+	$(PYTHON) -m goldphase.plots states $(SPEC) --run "$(RUN)"
+	$(PYTHON) -m goldphase.plots sweeps $(TOUCHSTONE_RUN) --run "make touchstone (sparams bench at tt, fine=1)"
 
 clean:
 	rm -rf build

@@ -3,6 +3,10 @@ goldphase S-parameters over the 32 states
 .include ../spice/goldphase.sp
 .csparam high={vdd}
 
+* fine=1 adds a 10 MHz sweep from 0.5 to 5 GHz for the Touchstone files (make touchstone)
+.param fine=0
+.csparam fine={fine}
+
 * supply and mode: active
 vsupply vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
@@ -67,6 +71,10 @@ foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   wrdata sp_{$state}_1_band.dat v(rf_in) v(rf_out)
   ac dec 10 50e6 10e9
   wrdata sp_{$state}_1_wide.dat v(rf_in) v(rf_out)
+  if fine > 0
+    ac lin 451 0.5e9 5e9
+    wrdata sp_{$state}_1_fine.dat v(rf_in) v(rf_out)
+  end
 
   * drive port 2
   alter @vport1[acmag] = 0
@@ -75,6 +83,10 @@ foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   wrdata sp_{$state}_2_band.dat v(rf_in) v(rf_out)
   ac dec 10 50e6 10e9
   wrdata sp_{$state}_2_wide.dat v(rf_in) v(rf_out)
+  if fine > 0
+    ac lin 451 0.5e9 5e9
+    wrdata sp_{$state}_2_fine.dat v(rf_in) v(rf_out)
+  end
   destroy all
 end
 .endc

@@ -1,0 +1,105 @@
+"""Datasheet plots from the runs of a signoff output folder."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from . import sparams, states
+from .waves import WaveError
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+STAMP = "Made by goldphase/plots.py from {run}"
+
+
+def corner_gains(spec_folder, corner):
+    folder = Path(spec_folder) / "sparams" / corner
+    band = [sparams.load(folder, state, "band") for state in range(states.STATES)]
+    return np.array([sparams.at_center(network) for network in band])
+
+
+def stamp(figure, run):
+    figure.text(0.01, 0.005, STAMP.format(run=run), fontsize=6, color="0.4", va="bottom")
+
+
+def state_errors(spec_folder, run, target):
+    """Gain and phase error against state, one line a corner."""
+    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
+    numbers = np.arange(states.STATES)
+    for corner in CORNERS:
+        gains = corner_gains(spec_folder, corner)
+        decibels = states.gain_db(gains)
+        label = f"{corner} ({states.phase_rms_deg(gains):.2f} deg, {states.gain_rms_db(gains):.2f} dB RMS)"
+        gain_axis.plot(numbers, decibels - decibels.mean(), marker=".", label=label)
+        phase_axis.plot(numbers, states.phase_error_deg(gains), marker=".")
+    gain_axis.set_ylabel("gain error (dB)")
+    phase_axis.set_ylabel("phase error (deg)")
+    phase_axis.set_xlabel("state")
+    gain_axis.legend(fontsize=7, ncol=2)
+    for axis in (gain_axis, phase_axis):
+        axis.grid(alpha=0.3)
+    gain_axis.set_title("Error about the 32-state mean at 2.45 GHz", fontsize=10)
+    stamp(figure, run)
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure.savefig(target, dpi=110)
+    plt.close(figure)
+
+
+def sweeps(folder, run, target):
+    """S21, S11 and S22 of every state against frequency, from the fine sweeps of make touchstone."""
+    figure, (through, reflected) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
+    for state in range(states.STATES):
+        network = sparams.load(folder, state, "fine")
+        gigahertz = network.f / 1e9
+        first = state == 0
+        through.plot(gigahertz, network.s_db[:, 1, 0], color="tab:blue", lw=0.6, alpha=0.5,
+                     label="S21, 32 states" if first else None)
+        reflected.plot(gigahertz, network.s_db[:, 0, 0], color="tab:orange", lw=0.6, alpha=0.5,
+                       label="S11" if first else None)
+        reflected.plot(gigahertz, network.s_db[:, 1, 1], color="tab:green", lw=0.6, alpha=0.5,
+                       label="S22" if first else None)
+    for axis in (through, reflected):
+        axis.axvspan(2.4, 2.5, color="0.85")
+        axis.set_xlim(0.5, 5)
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7)
+    through.set_ylim(-40, 10)
+    reflected.set_ylim(-40, 0)
+    reflected.axhline(-10, color="k", lw=0.8, ls="--")
+    through.set_ylabel("dB")
+    reflected.set_ylabel("dB")
+    reflected.set_xlabel("frequency (GHz)")
+    through.set_title("S-parameters at tt, every state", fontsize=10)
+    stamp(figure, run)
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure.savefig(target, dpi=110)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the datasheet's plots from signoff runs.")
+    parser.add_argument("plot", choices=("states", "sweeps"))
+    parser.add_argument("folder", help="states: the spec folder of a signoff run holding sparams at the five corners; "
+                                       "sweeps: the sparams run folder of make touchstone")
+    parser.add_argument("--run", required=True, help="words naming the run, printed on each plot")
+    parser.add_argument("--out", default="doc")
+    arguments = parser.parse_args()
+    out = Path(arguments.out)
+    try:
+        if arguments.plot == "states":
+            print("plotting gain and phase error against state")
+            state_errors(arguments.folder, arguments.run, out / "state_errors.png")
+        else:
+            print("plotting S-parameters against frequency")
+            sweeps(Path(arguments.folder), arguments.run, out / "sparams_tt.png")
+    except (WaveError, ValueError, OSError) as error:
+        sys.exit(f"plots: {error}")
+
+
+if __name__ == "__main__":
+    main()
