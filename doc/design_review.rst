@@ -217,3 +217,77 @@ kept here with its status in this tree.
        mode pins, and the wake bench must refuse a run in which rf_en rises
        before the clock edge after the mode change. Listed in
        signoff/pending under ``sequencer``.
+
+Review of the model and the sequencer
+-------------------------------------
+
+The model and the sequencer depart from the plan, so both were reviewed before
+they were built, by one reviewer who had only the specification and the
+changed parts. The model became a network of Verilog-A leaf modules that
+ngspice solves, in place of path gains solved in Python, and the sequencer
+runs its start wait on every rise of bias_en. The reviewer found these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 16
+     - A start counter of 6 bits stores the 64-cycle wait as 0, so ready
+       would rise 80 ns after bias_en instead of at edge 65.
+     - high
+     - The counter is as wide as START_CYCLES + 1 needs (7 bits at 64).
+     - RESULT_16
+   * - 17
+     - The plan did not say when the asleep flag clears. If it stayed set
+       while active, a change to deep sleep would close the clock gate
+       before any edge sampled it, and the outputs would stay high.
+     - medium
+     - The gate's enable is (mode != 00) or bias_en, so it closes only
+       after an edge has sampled deep sleep and cleared bias_en.
+     - RESULT_17
+   * - 18
+     - Leaving active part-way through its sequence was not defined, and a
+       start wait's precharge and an active request could meet at the same
+       edge.
+     - medium
+     - An edge that samples keep-alive clears rf_en, ready, the active
+       counter and the active share of precharge. precharge is the OR of
+       the wait's pulse and the active sequence's pulse.
+     - RESULT_18
+   * - 19
+     - rst_n released near a clock edge can leave some registers in reset
+       and others out of it, so the wait starts from an arbitrary count.
+     - medium
+     - rst_n is released through two flip-flops on the gated clock
+       (asserted at once, released on an edge).
+     - RESULT_19
+   * - 20
+     - model_agreement compares two RMS figures, so a model whose
+       per-state errors are wrong can still agree (the two VGA paths
+       swapped give the same RMS).
+     - medium
+     - The model bench also prints the largest per-state phase and gain
+       difference between model and chain.
+     - RESULT_20
+   * - 21
+     - One transconductance per DAC bit cannot carry a common-mode path,
+       and port admittances taken one port at a time halve the gate
+       capacitance of a differential pair.
+     - medium
+     - Full 2x2 input and output admittances and a 2x2 transconductance
+       for each bit.
+     - RESULT_21
+   * - 22
+     - High-pass hybrids with lossless inductors read about 1.3 dB high,
+       fit quality was not reported, and one test size cannot separate a
+       termination's end resistance or a capacitor's perimeter.
+     - low
+     - Loss resistance on every inductor, fit residuals reported and
+       bounded in tests, two test sizes of each kit passive, and the
+       full-band record compared with the chain at a few frequencies.
+     - RESULT_22

@@ -39,3 +39,34 @@ def test_crossings_keep_table_and_misses(tmp_path):
     lines = report.crossings_section(table, "a run")
     assert "| s11 | sparams.s11_max_db | max -10 dB | -16 |" in lines
     assert lines[-1] == "- hot: none"
+
+
+def write_limits(path):
+    path.write_text('[[spec]]\nname = "phase"\nfigure = "sparams.phase_rms_deg"\nmax = 5\nunit = "deg"\n\n'
+                    '[[spec]]\nname = "gain"\nfigure = "sparams.gain_mean_db"\nmin = -12\nunit = "dB"\n\n'
+                    '[[spec]]\nname = "agreement"\nfigure = "model.phase_rms_delta_deg"\nmax = 1.5\nunit = "deg"\n')
+
+
+@pytest.mark.parametrize("hot,cold", [(2.0, 3.0), (3.0, 2.0)])
+def test_datasheet_worst_follows_the_bound(tmp_path, hot, cold):
+    values = tmp_path / "values.csv"
+    write_values(values, ["phase,tt,1.0,deg,schematic", f"phase,ss_hot,{hot},deg,schematic", f"phase,ss_cold,{cold},deg,schematic",
+                          "gain,tt,4.0,dB,schematic", f"gain,ss_hot,{hot},dB,schematic", f"gain,ss_cold,{cold},dB,schematic"])
+    limits = tmp_path / "limits.toml"
+    write_limits(limits)
+    text = report.datasheet([("chain", report.read_rows(values))], report.read_limits([limits]), "a run")
+    lines = [line.strip() for line in text.splitlines()]
+    phase = lines[lines.index("* - phase"):][:6]
+    gain = lines[lines.index("* - gain"):][:6]
+    hottest = "ss_hot" if hot > cold else "ss_cold"
+    coldest = "ss_cold" if hot > cold else "ss_hot"
+    assert phase[1:5] == ["- 5 deg max", "- 1", "- 1", f"- 3 ({hottest})"]
+    assert gain[1:5] == ["- -12 dB min", "- 2", "- 4", f"- 2 ({coldest})"]
+    assert "Rows with no figure in that run: agreement." in text
+
+
+def test_limits_without_rows_fail(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('kind = "models"\n')
+    with pytest.raises(ValueError):
+        report.read_limits([limits])
