@@ -6,7 +6,7 @@ CORNER ?= tt
 BENCH ?= sparams
 JOBS ?= 2
 
-.PHONY: main check deps gmid sizing bench signoff layout extract layout-plot crossings clean
+.PHONY: main check deps gmid sizing bench signoff layout extract layout-plot logic flow crossings clean
 
 # Run the whole chain at typical and print the 32-state table
 main: deps gmid layout extract
@@ -56,6 +56,14 @@ build/pex/vga_pair.spice: build/gds/vga_pair.gds layout/extract.tcl
 # Redraw doc/vga_pair_layout.png from the GDS; the klayout module comes with $PYTHON_EXE
 layout-plot: build/gds/vga_pair.gds
 	$(PYTHON_EXE) layout/plot.py
+
+# Run the sequencer's testbenches and reset test on the RTL and its gate-level netlist
+logic:
+	tb/run_logic.sh
+
+# Place and route the sequencer with the stock OpenROAD flow, in build/flow, and time it
+flow:
+	flow/run.sh
 
 # Run the whole sign-off
 signoff: deps gmid layout extract

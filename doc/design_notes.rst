@@ -166,6 +166,17 @@ New input-match nodes in the DC plan bench
    stopped with "bad node type". The new nodes now sit in one max() around
    the old expression, and the bench runs at every corner.
 
+Sequencer
+---------
+
+Clock gate left off the supplies
+   The first flow marked the clock gate do not touch before the power grid
+   was built. global_connect skips such an instance, so in the routed block
+   the gate's VPWR, VGND, VPB and VNB were on no net, while routing and every
+   slack figure passed. The floorplan hook now connects the gate's supply
+   pins before it marks the gate, and the flow script fails when any cell of
+   the routed block has a supply pin on no net.
+
 Kit and tools
 -------------
 
