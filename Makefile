@@ -6,7 +6,7 @@ CORNER ?= tt
 BENCH ?= sparams
 JOBS ?= 2
 
-.PHONY: main check deps gmid sizing bench signoff layout extract layout-plot crossings clean
+.PHONY: main check deps gmid sizing bench signoff layout extract layout-plot crossings model model-mc model-band clean
 
 # Run the whole chain at typical and print the 32-state table
 main: deps gmid layout extract
@@ -56,6 +56,13 @@ build/pex/vga_pair.spice: build/gds/vga_pair.gds layout/extract.tcl
 # Redraw doc/vga_pair_layout.png from the GDS; the klayout module comes with $PYTHON_EXE
 layout-plot: build/gds/vga_pair.gds
 	$(PYTHON_EXE) layout/plot.py
+
+# Compile the Verilog-A model for ngspice
+model: build/model/goldphase.osdi
+
+build/model/goldphase.osdi: model/goldphase.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # Run the whole sign-off
 signoff: deps gmid layout extract
