@@ -14,7 +14,7 @@ main: deps gmid layout extract
 	cat build/signoff/goldphase.sim.sparams/spec/sparams/tt/states.txt
 
 # Run the measurement tests
-check: deps gmid
+check: deps gmid model
 	$(PYTHON) -m pytest -v tests
 
 # Install the Python packages that the project imports
@@ -35,7 +35,7 @@ sizing: gmid
 	$(PYTHON) -m goldphase.sizing
 
 # Run one bench at one corner, for example make bench BENCH=wake CORNER=ss_cold
-bench: deps gmid layout extract
+bench: deps gmid layout extract model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Draw the VGA pair from the kit's device generators
@@ -64,8 +64,21 @@ build/model/goldphase.osdi: model/goldphase.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
+# Model records outside CI, written to build/model/records
+# signoff sim exits non-zero on a missed row as well as on a failed run, so the records
+# go on and report each run that is missing.
+model-band: deps gmid layout extract model
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model/band_run \
+		|| echo "model-band: the model bench missed a row or failed, see build/model/band_run"
+	$(PYTHON) -m goldphase.records band build/model/band_run/spec/model/tt --out build/model/records
+
+model-mc: deps gmid layout extract model
+	signoff sim benches/model_records.toml model --corner tt,ss_cold --samples 10 -j $(JOBS) --out build/model/mc_runs \
+		|| echo "model-mc: a mismatch run missed a row or failed, see build/model/mc_runs"
+	$(PYTHON) -m goldphase.records mc build/model/mc_runs/spec/model --corners tt,ss_cold --samples 200 --out build/model/records
+
 # Run the whole sign-off
-signoff: deps gmid layout extract
+signoff: deps gmid layout extract model
 	signoff run $(CONFIG)
 
 # Run the shortest bench of each block at the crossed corners, outside CI

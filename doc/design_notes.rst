@@ -166,6 +166,42 @@ New input-match nodes in the DC plan bench
    stopped with "bad node type". The new nodes now sit in one max() around
    the old expression, and the bench runs at every corner.
 
+Model
+-----
+
+Stage input fitted as a shunt admittance
+   A conductance, a capacitance and a lossy coil to ground fitted the
+   buffer's input admittance within 0.6% (RMS) over 2.0 to 2.9 GHz but
+   missed it by 55% over 0.5 to 5 GHz, because the termination and the
+   tuning coil return through the gate-bias node and its 10 pF decoupling.
+   The stage module now returns them through an internal node with its own
+   capacitance and conductance, which fits within 0.011% over the narrow
+   band and 0.4% over the wide one.
+
+Driver S-parameters off by 0.058 without reverse transmission
+   The cascode leaves 0.26 mS of reverse admittance in the driver, and
+   between 50 ohm ports it moves S21 by 2%. The stage module carries a
+   reverse conductance and capacitance, and the driver's narrow-band
+   residual fell to 0.0034.
+
+VGA output admittance moves with the code
+   Fitted with every bit off, the VGA pair missed its S-parameters by 0.023
+   with every bit on, because each switched-on unit adds a little
+   conductance and capacitance at its output. The input and output
+   admittances are fitted halfway between every bit off and every bit on,
+   for a worst residual of 0.015 over all ten VGA states.
+
+No token pasting in OpenVAF
+   The first VGA module built the names of its 40 transconductances with
+   a pasting macro, which OpenVAF's preprocessor refused. Each
+   transconductance is a plain macro call with its names written out, and
+   ``ln`` (a keyword) is not used as a parameter name.
+
+Model deck without the kit header
+   The first model deck took its supply from the parameter vdd, which only
+   the kit header defines, so ngspice stopped with an undefined parameter.
+   The state decks now carry the corner's supply as numbers.
+
 Kit and tools
 -------------
 

@@ -311,11 +311,13 @@ def bench(folder, header, cells, vdd):
         print(f"model: {note}")
     control = [f"pre_osdi {OSDI}"]
     deck = chain_deck("goldphase model, 32 states", [f'.include "{path}"'], vdd, CHAIN_SWEEP, "model", control)
-    run_ngspice(deck, folder, "model")
+    seconds = run_ngspice(deck, folder, "model")
+    print(f"model: the model's 32 states took {seconds:.1f} s of CPU")
 
     print("model: 32 states of the chain", flush=True)
     includes = [f'.include "{header}"', f'.include "{cells}"', f'.include "{PARENT}"']
-    run_ngspice(chain_deck("goldphase chain, 32 states", includes, vdd, CHAIN_SWEEP, "chain"), folder, "chain")
+    seconds = run_ngspice(chain_deck("goldphase chain, 32 states", includes, vdd, CHAIN_SWEEP, "chain"), folder, "chain")
+    print(f"model: the chain's 32 states took {seconds:.0f} s of CPU")
 
     model = transmissions(folder, "model")
     chain = transmissions(folder, "chain")
@@ -344,6 +346,8 @@ def main():
         sys.exit(f"model: {error}")
     for name, value in values.items():
         print(f"{name} = {value:.5g}")
+    mine, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model: {mine.ru_utime + mine.ru_stime + children.ru_utime + children.ru_stime:.0f} s of CPU in all")
 
 
 if __name__ == "__main__":

@@ -100,7 +100,8 @@ crossed corners are in doc/results.md.
 | bias start-up, worst of three starts | bias.startup_us | 5 us max | 0.18 us (0.29 us at ss_cold) |
 | bias-node error 1 us after deep sleep (stretch) | bias.deep_wake_error_pct | 1 % max | 8e-10 % |
 | output P1dB, maximum-gain state (stretch) | p1db.out_p1db_dbm | -6 dBm min | -4.66 dBm |
-| model against transistors | model.phase_rms_delta_deg | 1.5 deg max | not built |
+| model against transistors | model.phase_rms_delta_deg | 1.5 deg max | 0.012 deg (0.018 deg at ff_cold), from signoff sim outside CI |
+| RMS phase error of the model (own) | model.phase_rms_model_deg | 5 deg max | 0.97 deg (2.02 deg at ss_hot), from signoff sim outside CI |
 | sequencer bench, reset test, slack and routing | logic.*, flow.* | see the lock | not built |
 | three hybrids alone, ideal chain (own) | hybrids.phase_rms_differential_deg | 1.8 deg max | 0.59 deg (1.65 deg at ff_cold) |
 | DC on passive RF nodes (own) | dcplan.rf_node_max_mv | 1 mV max | 2e-10 mV |
@@ -121,8 +122,8 @@ bit 1 steering lines (LVS fails).
 
 ## Set-up
 
-On a fresh machine of the project's kind (ngspice, Magic, netgen, KLayout, the sky130A
-PDK under $PDK_ROOT and the `signoff` command are installed there):
+On a fresh machine of the project's kind (ngspice, OpenVAF, Magic, netgen, KLayout, the
+sky130A PDK under $PDK_ROOT and the `signoff` command are installed there):
 
 ```
 make          # the whole chain at tt: draws and extracts the VGA pair, runs the sparams bench, prints the 32-state table
@@ -161,6 +162,67 @@ signoff/vga_pair.toml.
 | bias_loop | AC, a test current into each gate line of the bias core, 1 Hz to 10 GHz, stage bias networks attached | loop_gain_max |
 | keepalive | AC in keep-alive, steps 0 and 4 of every quadrant, 2.4 to 2.5 GHz, reduced with scikit-rf | s11_max_db s22_max_db |
 | dac (signoff/vga_pair.toml) | AC of the VGA pair between a 50 ohm differential source and its interpolator loads, codes 0 to 15 of each VGA | inl_max_lsb |
+| model | command: admittance runs of every leaf block, the fit of the Verilog-A model, and the 32 states of the model and of the chain | phase_rms_delta_deg phase_rms_model_deg phase_rms_chain_deg state_phase_delta_max_deg state_gain_delta_max_db |
+
+## Behavioural model
+
+model/goldphase.va is a small-signal model of the chain for OpenVAF. `make model`
+compiles it into build/model/goldphase.osdi, which the model bench loads with
+`pre_osdi`. Each leaf block has its module, written as conductances, charges and
+transconductances:
+
+| module | stands for | form |
+|---|---|---|
+| lumped_inductor | lumped_inductor | series inductance and loss resistance |
+| hybrid90_lp | hybrid90_lp | four series coils with their loss, four shunt capacitors |
+| hybrid90_hp | hybrid90_hp | four series capacitors, four shunt coils with their loss and wire capacitance |
+| hybrid180 | hybrid180 | three low-pass coils, the high-pass capacitor and its two shunt coils, four shunt capacitors |
+| spdt | spdt | a conductance and a capacitance between each pair of ports and from each port to ground, for sel low and sel high, blended by V(sel)/vdd |
+| stage | buffer, driver | gate capacitance, termination and tuning coil returning through the gate-bias node, forward transconductance with one pole and one zero, reverse conductance and capacitance, output conductance, capacitance and shunt coil |
+| vga_pair | vga_pair | 3 by 3 input admittance over in_p, in_n and gate_bias, 2 by 2 output admittance of each VGA, and for each VGA a 2 by 2 transconductance of each DAC bit, weighted by V(bit)/vdd, plus the feedthrough with every bit off, each with one pole and one zero |
+
+The model bench (`python3 -m goldphase.model`, a command bench) works at the corner
+being judged. It runs every leaf block through the kit models and the netlists that the
+chain simulates, with the VGA pair from its extraction and the bias block attached as
+in the chain. Each RF port is driven in turn through a 1 F capacitor while the others sit
+at AC ground, and ports that float at DC are held at 0 V by a 1 H inductor, as the
+chain holds them. The VGA pair runs with every bit off, each bit on alone, and every bit
+on. res_generic_po and cap_mim_m3_1 run at two sizes each, which give the sheet
+resistance and width loss of the one and the area capacitance and edge growth of the
+other, so every termination, DC block and the match capacitor of the parent takes its
+value at the corner from its own width and length.
+
+The parameters are fitted by least squares over 2.0 to 2.9 GHz for the comparison with
+the chain, and over 0.5 to 5 GHz for the full-band record. Each block's fit residual is
+the largest error of any of its S-parameters in 50 ohm over the band, printed as
+`fit_narrow_BLOCK` and `fit_wide_BLOCK`. The bench fails where a narrow-band residual
+exceeds 0.05 or a wide-band one 0.2. goldphase/model.py writes the model network from
+spice/goldphase.sp, so it keeps the parent's connectivity exactly. The bias block, the
+supply decoupling and the wire capacitance of the bias lines carry no signal and are
+left out. The model and the chain then run the 32 states of the sparams bench between
+50 ohm ports, and RMS phase error is taken as that bench takes it.
+
+| figure | meaning |
+|---|---|
+| phase_rms_delta_deg | model RMS phase error less the chain's, in magnitude, at 2.45 GHz |
+| phase_rms_model_deg | RMS phase error of the model over the 32 states |
+| phase_rms_chain_deg | RMS phase error of the chain over the 32 states |
+| state_phase_delta_max_deg | largest phase difference of one state between model and chain, about the mean difference |
+| state_gain_delta_max_db | largest gain difference of one state between model and chain, about the mean difference |
+
+These figures come from `signoff sim signoff/goldphase.toml model --corner CORNER
+--samples 0` on this branch, outside CI:
+
+| corner | phase_rms_delta_deg | phase_rms_model_deg | phase_rms_chain_deg | state_phase_delta_max_deg | state_gain_delta_max_db |
+|---|---|---|---|---|---|
+| tt | 0.012 | 0.969 | 0.981 | 0.093 | 0.022 |
+| ff_cold | 0.018 | 1.241 | 1.223 | 0.145 | 0.031 |
+| ss_hot | 0.014 | 2.017 | 2.003 | 0.089 | 0.025 |
+
+`make model-band` runs the model over 0.5 to 5 GHz in every state and the chain at every
+0.5 GHz, and `make model-mc` draws 200 Monte Carlo samples of the DAC from ten mismatch
+runs of the model bench at tt and ss_cold (benches/model_records.toml). Their results are
+in doc/model_records.rst.
 
 The design review of the plan, with the test or run that covers each finding, is in
 doc/design_review.rst. Design failures met on the way, with cause and fix, are in
