@@ -197,6 +197,26 @@ No token pasting in OpenVAF
    transconductance is a plain macro call with its names written out, and
    ``ln`` (a keyword) is not used as a parameter name.
 
+Monte Carlo drawn from the fitted parameters
+   The first ``make model-mc`` drew each DAC bit's gm, zero and pole from
+   the covariance of the ten mismatch fits, and gave a mean RMS phase
+   error of 9.1 deg at tt, with 115 of 200 samples over 5 deg, while the
+   ten transistor samples lay between 1.0 and 1.7 deg. The zero of one
+   feedthrough entry of VGA B ranged from 9 ns to 4.1 us over the samples,
+   because the real part of that small entry passes near zero, and the
+   draw paired such zeros with ordinary transconductances. The Monte Carlo
+   now draws each entry's complex value at 2.45 GHz and keeps the nominal
+   pole.
+
+Model bench time
+   The first model bench took 65 s of CPU at tt and 124 s at ff_cold, of
+   which the block runs took most, because every block sat in one deck and
+   all of them were solved in each of the 70 AC runs for the VGA states.
+   The VGA pair now runs in a deck of its own, with only its inputs driven
+   in the single-bit states, and the other blocks run once for each of
+   their four drives. The bench takes 35 s of CPU at tt with the same
+   figures to the third digit.
+
 Model deck without the kit header
    The first model deck took its supply from the parameter vdd, which only
    the kit header defines, so ngspice stopped with an undefined parameter.

@@ -48,8 +48,11 @@ Plan findings
      - medium
      - The model solves the network from same-corner block S-matrices with
        the real terminations.
-     - ``model.phase_rms_delta_deg`` at ff_cold and ss_hot. Not yet run:
-       the model is not built.
+     - ``model.phase_rms_delta_deg`` at ff_cold and ss_hot, from
+       ``signoff sim`` of the model bench outside CI: 0.018 deg at ff_cold
+       and 0.014 deg at ss_hot (0.012 deg at tt), against the 1.5 deg
+       limit. The model takes every block's admittance with its own
+       terminations at the corner and solves the parent's network.
    * - 4
      - An ungated 50 MHz clock into the sequencer draws 13 to 19 uA at
        ff_hot in deep sleep, over the 10 uA limit.

@@ -12,7 +12,7 @@ SWEEP = (91, 0.5e9, 5e9)
 COUPLING_F = 1.0
 HOLD_H = 1.0
 
-# VGA states of the runs: every bit off, one bit on at a time, and every bit on as a check
+# VGA states of the runs: every bit off, one bit on at a time, and every bit on
 BITS = ("wa3", "wa2", "wa1", "wa0", "wb3", "wb2", "wb1", "wb0")
 VGA_STATES = ("code0", *BITS, "full")
 
@@ -51,18 +51,12 @@ FIXTURES = (
             {"ibias": "ibuf", "rf_en": "rf_en", "precharge": "0", "vdd": "vdd", "vss": "0"}),
     Fixture("driver", "driver", ["in", "out"], [],
             {"ibias": "idrv", "rf_en": "rf_en", "precharge": "0", "vdd": "vdd", "vss": "0"}),
-    Fixture("vga_pair", "vga_pair", ["in_p", "in_n", "gate_bias", "a_p", "a_n", "b_p", "b_n"], [],
-            {**{bit: bit for bit in BITS}, "idac": "idac", "rf_en": "rf_en", "vdd": "vdd", "vss": "0"}),
 )
+VGA = Fixture("vga_pair", "vga_pair", ["in_p", "in_n", "gate_bias", "a_p", "a_n", "b_p", "b_n"], [],
+              {**{bit: bit for bit in BITS}, "idac": "idac", "rf_en": "rf_en", "vdd": "vdd", "vss": "0"})
 
-DRIVES = max(len(fixture.rf) for fixture in FIXTURES)
-
-
-def fixture(name):
-    for one in FIXTURES:
-        if one.name == name:
-            return one
-    raise KeyError(name)
+# A single bit changes the transconductance, so those states drive the inputs only
+VGA_INPUTS = 2
 
 
 def source(fixture, port):
@@ -87,31 +81,43 @@ def instance_line(one, spice_folder=None):
         elif port in one.pins:
             nodes.append(one.pins[port])
         else:
-            raise WaveError(f"fixture {one.name} leaves port {port} of {one.cell} unconnected")
+            raise netlist.NetlistError(f"fixture {one.name} leaves port {port} of {one.cell} unconnected")
     return f"x{one.name} {' '.join(nodes)} {one.cell} {one.parameters}".rstrip()
 
 
-def deck(header, cells, vdd, spice_folder=None):
-    """The block runs as one ngspice deck, with its control loop over VGA states and drives."""
-    lines = ["goldphase model block runs", f'.include "{header}"', f'.include "{cells}"', ""]
+def _fixture_lines(one, spice_folder):
+    lines = [f"* {one.name}", instance_line(one, spice_folder)]
+    for port in one.rf:
+        lines.append(f"{source(one, port)} s_{node(one, port)} 0 dc 0 ac 0")
+        lines.append(f"cb_{node(one, port)} s_{node(one, port)} {node(one, port)} {COUPLING_F:g}")
+        if port in one.held:
+            lines.append(f"lh_{node(one, port)} {node(one, port)} 0 {HOLD_H:g}")
+    return lines + [""]
 
-    # supply, mode and the chain's bias network
-    lines += ["* supply, mode and bias as in the chain",
-              "vsupply vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}", "vrf_en rf_en 0 {vdd}",
-              "xbias bias_en rf_en 0 ibuf idac idrv vdd 0 bias",
-              "cwire_ibuf ibuf 0 80f", "cwire_idac idac 0 80f", "cwire_idrv idrv 0 80f", ""]
-    lines += ["* DAC bits, set by the loop below"] + [f"v{bit} {bit} 0 0" for bit in BITS] + [""]
 
-    # blocks between their drive sources
+def _supply_lines(header, cells, title):
+    return [title, f'.include "{header}"', f'.include "{cells}"', "",
+            "* supply, mode and bias as in the chain",
+            "vsupply vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}", "vrf_en rf_en 0 {vdd}",
+            "xbias bias_en rf_en 0 ibuf idac idrv vdd 0 bias",
+            "cwire_ibuf ibuf 0 80f", "cwire_idac idac 0 80f", "cwire_idrv idrv 0 80f", ""]
+
+
+def _drive_lines(fixtures, drive, data, kit=False):
+    lines = []
+    for one in fixtures:
+        lines += [f"alter {source(one, port)} acmag = {int(index == drive)}" for index, port in enumerate(one.rf)]
+    columns = [source(one, port) for one in fixtures for port in one.rf] + (kit_sources() if kit else [])
+    lines += [f"ac lin {SWEEP[0]} {SWEEP[1]:g} {SWEEP[2]:g}", f"wrdata {data} " + " ".join(f"i({name})" for name in columns),
+              "destroy all"]
+    return lines
+
+
+def deck(header, cells, spice_folder=None):
+    """Every block but the VGA pair, and the kit devices, as one ngspice deck."""
+    lines = _supply_lines(header, cells, "goldphase model block runs")
     for one in FIXTURES:
-        lines.append(f"* {one.name}")
-        lines.append(instance_line(one, spice_folder))
-        for port in one.rf:
-            lines.append(f"{source(one, port)} s_{node(one, port)} 0 dc 0 ac 0")
-            lines.append(f"cb_{node(one, port)} s_{node(one, port)} {node(one, port)} {COUPLING_F:g}")
-            if port in one.held:
-                lines.append(f"lh_{node(one, port)} {node(one, port)} 0 {HOLD_H:g}")
-        lines.append("")
+        lines += _fixture_lines(one, spice_folder)
 
     # kit devices, driven in every run
     lines.append("* kit devices at two sizes each")
@@ -121,65 +127,81 @@ def deck(header, cells, vdd, spice_folder=None):
     for index, (width, length) in enumerate(MIM_SIZES):
         lines += [f"vd_mim_{index} mim_{index} 0 dc 0 ac 1",
                   f"xmim_{index} mim_{index} 0 sky130_fd_pr__cap_mim_m3_1 w={width:g} l={length:g}"]
-    lines.append("")
 
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    vga = fixture("vga_pair")
-    everything = [source(one, port) for one in FIXTURES for port in one.rf] + kit_sources()
-    for state in VGA_STATES:
-        lines.append(f"* state {state}")
-        for bit in BITS:
-            level = vdd if state == "full" or state == bit else 0.0
-            lines.append(f"alter v{bit} dc = {level:g}")
-        for drive in range(DRIVES):
-            for one in FIXTURES:
-                for index, port in enumerate(one.rf):
-                    lines.append(f"alter {source(one, port)} acmag = {1 if index == drive else 0}")
-            lines.append(f"ac lin {SWEEP[0]} {SWEEP[1]:g} {SWEEP[2]:g}")
-            columns = everything if state == "code0" else [source(vga, port) for port in vga.rf]
-            lines.append(f"wrdata {data_name(state, drive)} " + " ".join(f"i({name})" for name in columns))
-            lines.append("destroy all")
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
+    for drive in range(max(len(one.rf) for one in FIXTURES)):
+        lines += _drive_lines(FIXTURES, drive, block_data(drive), kit=True)
     lines += ['echo "model block runs done"', ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def data_name(state, drive):
-    return f"blocks_{state}_{drive + 1}.dat"
+def vga_deck(header, cells, vdd, spice_folder=None):
+    """The VGA pair in each of its states, as one ngspice deck."""
+    lines = _supply_lines(header, cells, "goldphase model VGA runs")
+    lines += ["* DAC bits, set by the loop below"] + [f"v{bit} {bit} 0 0" for bit in BITS] + [""]
+    lines += _fixture_lines(VGA, spice_folder)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for state in VGA_STATES:
+        lines.append(f"* state {state}")
+        lines += [f"alter v{bit} dc = {vdd if state in ('full', bit) else 0:g}" for bit in BITS]
+        for drive in range(VGA_INPUTS if state in BITS else len(VGA.rf)):
+            lines += _drive_lines((VGA,), drive, vga_data(state, drive))
+    lines += ['echo "model VGA runs done"', ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
-def run_columns(state):
-    if state == "code0":
-        return [f"i({name})" for name in [source(one, port) for one in FIXTURES for port in one.rf] + kit_sources()]
-    vga = fixture("vga_pair")
-    return [f"i({source(vga, port)})" for port in vga.rf]
+def block_data(drive):
+    return f"blocks_{drive + 1}.dat"
+
+
+def vga_data(state, drive):
+    return f"vga_{state}_{drive + 1}.dat"
+
+
+def _same_frequencies(path, scale, frequency):
+    if len(scale) != len(frequency) or np.any(np.abs(scale - frequency) > 1e-6 * frequency):
+        raise WaveError(f"{path}: not run at the frequencies of the first run")
+
+
+def _matrix(tables, one, drives, frequency):
+    result = np.zeros((len(frequency), len(one.rf), len(one.rf)), dtype=complex)
+    for drive in range(drives):
+        vectors = tables[drive]
+        for row, port in enumerate(one.rf):
+            result[:, row, drive] = -vectors[f"i({source(one, port)})"]
+    return result
 
 
 def load(folder):
-    """Every fixture's admittance, the VGA in each of its states, and the kit devices.
+    """Every fixture's admittance, the VGA pair in each of its states, and the kit devices.
 
-    Returns (frequency, {fixture: Y}, {vga state: Y}, {kit source: admittance}).
+    Returns (frequency, {fixture: Y}, {VGA state: Y}, {kit source: admittance}). The
+    current into a block is minus the current that ngspice gives for its drive source.
+    A single-bit state has its input columns measured and takes the others from the
+    state with every bit off.
     """
     folder = Path(folder)
-    tables = {}
+    columns = [f"i({source(one, port)})" for one in FIXTURES for port in one.rf] + [f"i({name})" for name in kit_sources()]
+    tables, frequency = [], None
+    for drive in range(max(len(one.rf) for one in FIXTURES)):
+        scale, vectors = read(folder / block_data(drive), columns, complex_data=True)
+        if frequency is None:
+            frequency = scale
+        _same_frequencies(block_data(drive), scale, frequency)
+        tables.append(vectors)
+    blocks = {one.name: _matrix(tables, one, len(one.rf), frequency) for one in FIXTURES}
+    kit = {name: -tables[0][f"i({name})"] for name in kit_sources()}
+
+    vga_columns = [f"i({source(VGA, port)})" for port in VGA.rf]
+    vga = {}
     for state in VGA_STATES:
-        for drive in range(DRIVES if state == "code0" else len(fixture("vga_pair").rf)):
-            columns = run_columns(state)
-            tables[state, drive] = read(folder / data_name(state, drive), columns, complex_data=True)
-    frequency = tables["code0", 0][0]
-    for (state, drive), (scale, _) in tables.items():
-        if len(scale) != len(frequency) or np.any(np.abs(scale - frequency) > 1e-6 * frequency):
-            raise WaveError(f"{data_name(state, drive)}: not run at the frequencies of the first run")
-
-    def matrix(one, state):
-        ports = len(one.rf)
-        result = np.zeros((len(frequency), ports, ports), dtype=complex)
-        for drive in range(ports):
-            vectors = tables[state, drive][1]
-            for row, port in enumerate(one.rf):
-                result[:, row, drive] = -vectors[f"i({source(one, port)})"]
-        return result
-
-    blocks = {one.name: matrix(one, "code0") for one in FIXTURES}
-    vga = {state: matrix(fixture("vga_pair"), state) for state in VGA_STATES}
-    kit = {name: -tables["code0", 0][1][f"i({name})"] for name in kit_sources()}
+        drives = VGA_INPUTS if state in BITS else len(VGA.rf)
+        state_tables = []
+        for drive in range(drives):
+            scale, vectors = read(folder / vga_data(state, drive), vga_columns, complex_data=True)
+            _same_frequencies(vga_data(state, drive), scale, frequency)
+            state_tables.append(vectors)
+        vga[state] = _matrix(state_tables, VGA, drives, frequency)
+        if state in BITS:
+            vga[state][:, :, drives:] = vga["code0"][:, :, drives:]
     return frequency, blocks, vga, kit

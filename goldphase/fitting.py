@@ -8,9 +8,6 @@ from . import blockruns
 BANDS = {"narrow": (2.0e9, 2.9e9), "wide": (0.5e9, 5e9)}
 Z0 = 50.0
 
-# A fit whose worst S-parameter error exceeds this is refused, so the bench fails
-FIT_LIMIT = 0.05
-
 VGA_INPUTS = ("in_p", "in_n", "gate_bias")
 VGA_ENTRIES = ("pp", "pn", "np", "nn")
 

@@ -20,9 +20,11 @@ OSDI = ROOT / "build" / "model" / "goldphase.osdi"
 PARENT = ROOT / "spice" / "goldphase.sp"
 
 CHAIN_SWEEP = (19, 2.0e9, 2.9e9)
+
+# Largest S-parameter error of a block fit that the bench accepts
 RESIDUAL_LIMITS = {"narrow": 0.05, "wide": 0.2}
 
-# Leaf cells and the module that stands for each, with its model card
+# Leaf cells and the module that stands for each
 MODULES = {"lumped_inductor": "lumped_inductor", "hybrid90_lp": "hybrid90_lp", "hybrid90_hp": "hybrid90_hp",
            "hybrid180": "hybrid180", "spdt": "spdt", "buffer": "stage", "driver": "stage", "vga_pair": "vga_pair"}
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -295,16 +297,21 @@ def bench(folder, header, cells, vdd):
     """Block runs, fits, the model's and the chain's 32 states, and the figures."""
     folder = Path(folder)
     check_osdi()
+
+    # run every leaf block between AC-grounded ports
     print("model: block runs", flush=True)
-    seconds = run_ngspice(blockruns.deck(header, cells, vdd), folder, "blocks")
+    seconds = run_ngspice(blockruns.deck(header, cells), folder, "blocks")
+    seconds += run_ngspice(blockruns.vga_deck(header, cells, vdd), folder, "vga")
     print(f"model: block runs took {seconds:.0f} s of CPU")
 
+    # fit both bands, the narrow one for the comparison
     print("model: fitting", flush=True)
     fitted = fit_folder(folder)
     for band in fitting.BANDS:
         for name, value in fitted[band]["residuals"].items():
             print(f"model: {band} fit of {name} misses its S-parameters by at most {value:.5f}")
 
+    # run the model network over the 32 states
     print("model: 32 states of the model", flush=True)
     path, notes = model_netlist(fitted["narrow"]["params"], vdd, folder)
     for note in notes:
@@ -314,11 +321,13 @@ def bench(folder, header, cells, vdd):
     seconds = run_ngspice(deck, folder, "model")
     print(f"model: the model's 32 states took {seconds:.1f} s of CPU")
 
+    # run the transistor chain over the same states
     print("model: 32 states of the chain", flush=True)
     includes = [f'.include "{header}"', f'.include "{cells}"', f'.include "{PARENT}"']
     seconds = run_ngspice(chain_deck("goldphase chain, 32 states", includes, vdd, CHAIN_SWEEP, "chain"), folder, "chain")
     print(f"model: the chain's 32 states took {seconds:.0f} s of CPU")
 
+    # compare them at 2.45 GHz
     model = transmissions(folder, "model")
     chain = transmissions(folder, "chain")
     table = state_table(model, chain)

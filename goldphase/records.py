@@ -15,6 +15,7 @@ BAND_SWEEP = (91, 0.5e9, 5e9)
 CHAIN_BAND_SWEEP = (10, 0.5e9, 5e9)
 MC_SWEEP = (3, 2.44e9, 2.46e9)
 MC_SEED = 2450
+CENTER_OMEGA = 2 * np.pi * 2.45e9
 
 
 def corner_vdd(folder):
@@ -57,7 +58,7 @@ def figures_by_frequency(frequency, gains):
 
 def band(run, out):
     """The model over 0.5 to 5 GHz in every state, both fits, and the chain at every 0.5 GHz."""
-    run, out = Path(run), Path(out)
+    run, out = Path(run).resolve(), Path(out)
     out.mkdir(parents=True, exist_ok=True)
     model.check_osdi()
     vdd = corner_vdd(run)
@@ -82,7 +83,8 @@ def band(run, out):
         lines.append(f"{wide_row[0] / 1e9:.3f}," + ",".join(f"{value:.4f}" for value in (*wide_row[1:], *narrow_row[1:])))
     (out / "band.csv").write_text("\n".join(lines) + "\n")
 
-    table = ["| GHz | chain phase (deg) | wide fit | narrow fit | chain gain error (dB) | wide fit | chain mean gain (dB) | wide fit | largest state phase delta, wide fit (deg) |",
+    table = ["| GHz | RMS phase error, chain (deg) | model, wide fit | model, narrow fit | RMS gain error, chain (dB) | model, wide fit | "
+             "mean gain, chain (dB) | model, wide fit | largest state phase difference, wide fit (deg) |",
              "|---|---|---|---|---|---|---|---|---|"]
     for index, hertz in enumerate(chain_frequency):
         column = chain[:, index]
@@ -104,36 +106,47 @@ def band(run, out):
 # Monte Carlo
 
 def vga_groups(params):
-    """The VGA parameters by DAC bit, and the feedthrough of each VGA, as lists of names."""
+    """The VGA's transconductance entries by DAC bit, and the feedthrough of each VGA."""
     groups = {}
     for vga in "ab":
         for source in [*fitting.vga_bit_names(vga), f"{vga}feed"]:
-            groups[source] = [f"{kind}_{source}_{entry}" for entry in fitting.VGA_ENTRIES for kind in ("gm", "tz", "tp")]
-    missing = [name for names in groups.values() for name in names if name not in params]
+            groups[source] = [f"{source}_{entry}" for entry in fitting.VGA_ENTRIES]
+    missing = [f"{kind}_{key}" for keys in groups.values() for key in keys for kind in ("gm", "tz", "tp")
+               if f"{kind}_{key}" not in params]
     if missing:
         raise WaveError(f"the fitted VGA lacks {missing[0]}")
     return groups
 
 
+def entry_at_center(params, key):
+    return fitting.transconductance(params[f"gm_{key}"], params[f"tz_{key}"], params[f"tp_{key}"], CENTER_OMEGA)
+
+
 def draw(nominal, samples, count, seed=MC_SEED):
     """count VGA parameter sets about the nominal one.
 
-    Each bit's units and pairs mismatch on their own, so each group of a bit (or the
-    feedthrough) is drawn apart, from a normal distribution with the covariance of
-    that group in the mismatch samples.
+    Each bit's units and pairs mismatch on their own, so the four transconductances of
+    each bit (or of the feedthrough) are drawn apart from the other bits, from a normal
+    distribution with the covariance that their complex values at 2.45 GHz have in the
+    mismatch samples. Each drawn value keeps the nominal pole and sets gm and the zero
+    to meet it at 2.45 GHz. Drawing the fitted parameters themselves would not do,
+    because a time constant of a small entry can wander far between samples while the
+    transconductance hardly moves.
     """
     if len(samples) < 2:
         raise WaveError("the Monte Carlo needs at least two mismatch samples")
     generator = np.random.default_rng(seed)
-    groups = vga_groups(nominal)
     drawn = [dict(nominal) for _ in range(count)]
-    for names in groups.values():
-        table = np.array([[sample[name] for name in names] for sample in samples])
+    for keys in vga_groups(nominal).values():
+        table = np.array([[entry_at_center(sample, key) for key in keys] for sample in samples])
         deviations = (table - table.mean(axis=0)) / np.sqrt(len(samples) - 1)
         weights = generator.standard_normal((count, len(samples)))
         for one, row in zip(drawn, weights @ deviations):
-            for name, delta in zip(names, row):
-                one[name] = nominal[name] + delta
+            for key, delta in zip(keys, row):
+                pole = nominal[f"tp_{key}"]
+                numerator = (entry_at_center(nominal, key) + delta) * (1 + 1j * CENTER_OMEGA * pole)
+                one[f"gm_{key}"] = float(numerator.real)
+                one[f"tz_{key}"] = float(numerator.imag / (CENTER_OMEGA * numerator.real))
     return drawn
 
 

@@ -180,13 +180,13 @@ def test_recorded_vga_bits_are_binary(recorded):
 
 
 def test_truncated_block_run_fails(tmp_path):
-    for path in CASE.glob("blocks_*.dat"):
+    for path in CASE.glob("*.dat"):
         shutil.copy(path, tmp_path)
-    text = (tmp_path / "blocks_wb2_3.dat").read_text()
-    (tmp_path / "blocks_wb2_3.dat").write_text(text[: len(text) - 50])
+    text = (tmp_path / "vga_wb2_2.dat").read_text()
+    (tmp_path / "vga_wb2_2.dat").write_text(text[: len(text) - 50])
     with pytest.raises(WaveError):
         blockruns.load(tmp_path)
-    (tmp_path / "blocks_wb2_3.dat").unlink()
+    (tmp_path / "vga_wb2_2.dat").unlink()
     with pytest.raises(WaveError):
         blockruns.load(tmp_path)
 

@@ -20,7 +20,7 @@ def keep(line):
 def main():
     source = Path(sys.argv[1])
     target = Path(__file__).parent
-    files = sorted(source.glob("blocks_*.dat"))
+    files = sorted([*source.glob("blocks_*.dat"), *source.glob("vga_*.dat")])
     if not files:
         sys.exit(f"make_case: no block runs in {source}")
     for path in files:
