@@ -209,13 +209,14 @@ Monte Carlo drawn from the fitted parameters
    pole.
 
 Model bench time
-   The first model bench took 65 s of CPU at tt and 124 s at ff_cold, of
-   which the block runs took most, because every block sat in one deck and
-   all of them were solved in each of the 70 AC runs for the VGA states.
-   The VGA pair now runs in a deck of its own, with only its inputs driven
-   in the single-bit states, and the other blocks run once for each of
-   their four drives. The bench takes 35 s of CPU at tt with the same
-   figures to the third digit.
+   The first model bench took 65 s of CPU at ss_hot, 48 s of it in the
+   block runs, because every block sat in one deck and all of them were
+   solved in each of the 70 AC runs for the VGA states. The VGA pair now
+   runs in a deck of its own, with only its inputs driven in the
+   single-bit states, and the other blocks run once for each of their four
+   drives. The bench takes 37 to 43 s of CPU at four corners and 100 s at
+   ff_cold, where the block runs and the chain take longest, with the same figures
+   to the third digit.
 
 Model deck without the kit header
    The first model deck took its supply from the parameter vdd, which only

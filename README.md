@@ -100,8 +100,8 @@ crossed corners are in doc/results.md.
 | bias start-up, worst of three starts | bias.startup_us | 5 us max | 0.18 us (0.29 us at ss_cold) |
 | bias-node error 1 us after deep sleep (stretch) | bias.deep_wake_error_pct | 1 % max | 8e-10 % |
 | output P1dB, maximum-gain state (stretch) | p1db.out_p1db_dbm | -6 dBm min | -4.66 dBm |
-| model against transistors | model.phase_rms_delta_deg | 1.5 deg max | 0.012 deg (0.018 deg at ff_cold), from signoff sim outside CI |
-| RMS phase error of the model (own) | model.phase_rms_model_deg | 5 deg max | 0.97 deg (2.02 deg at ss_hot), from signoff sim outside CI |
+| model against transistors | model.phase_rms_delta_deg | 1.5 deg max | 0.012 deg (0.022 deg at ff_hot), from signoff sim outside CI |
+| RMS phase error of the model (own) | model.phase_rms_model_deg | 5 deg max | 0.97 deg (2.61 deg at ss_cold), from signoff sim outside CI |
 | sequencer bench, reset test, slack and routing | logic.*, flow.* | see the lock | not built |
 | three hybrids alone, ideal chain (own) | hybrids.phase_rms_differential_deg | 1.8 deg max | 0.59 deg (1.65 deg at ff_cold) |
 | DC on passive RF nodes (own) | dcplan.rf_node_max_mv | 1 mV max | 2e-10 mV |
@@ -211,13 +211,16 @@ left out. The model and the chain then run the 32 states of the sparams bench be
 | state_gain_delta_max_db | largest gain difference of one state between model and chain, about the mean difference |
 
 These figures come from `signoff sim signoff/goldphase.toml model --corner CORNER
---samples 0` on this branch, outside CI:
+--samples 0` on this branch, outside CI. The chain's figure equals the sparams bench's
+at each corner.
 
-| corner | phase_rms_delta_deg | phase_rms_model_deg | phase_rms_chain_deg | state_phase_delta_max_deg | state_gain_delta_max_db |
-|---|---|---|---|---|---|
-| tt | 0.012 | 0.969 | 0.981 | 0.093 | 0.022 |
-| ff_cold | 0.018 | 1.241 | 1.223 | 0.145 | 0.031 |
-| ss_hot | 0.014 | 2.017 | 2.003 | 0.089 | 0.025 |
+| corner | phase_rms_delta_deg | phase_rms_model_deg | phase_rms_chain_deg | state_phase_delta_max_deg | state_gain_delta_max_db | CPU |
+|---|---|---|---|---|---|---|
+| tt | 0.012 | 0.969 | 0.981 | 0.093 | 0.021 | 43 s |
+| ss_cold | 0.00004 | 2.615 | 2.615 | 0.048 | 0.016 | 39 s |
+| ss_hot | 0.014 | 2.017 | 2.003 | 0.088 | 0.025 | 39 s |
+| ff_cold | 0.018 | 1.240 | 1.223 | 0.146 | 0.031 | 100 s |
+| ff_hot | 0.022 | 0.748 | 0.726 | 0.175 | 0.036 | 37 s |
 
 `make model-band` runs the model over 0.5 to 5 GHz in every state and the chain at every
 0.5 GHz, and `make model-mc` draws 200 Monte Carlo samples of the DAC from ten mismatch
