@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from goldphase import blockruns, fitting, model, netlist, states
+from goldphase import blockruns, fitting, model, netlist, records, states
 from goldphase.waves import WaveError, read
 
 CASE = Path(__file__).parent / "cases" / "model_blocks"
@@ -260,3 +260,44 @@ def test_compiled_modules_match_the_fit(tmp_path, recorded):
             for row, name in enumerate(names):
                 measured[:, row, drive] = -vectors[name]
         assert np.max(np.abs(measured - expected[module])) < 1e-6 * np.max(np.abs(expected[module])), module
+
+
+def test_fit_over_its_limit_fails(tmp_path, monkeypatch):
+    for path in CASE.glob("*.dat"):
+        shutil.copy(path, tmp_path)
+    # only the VGA pair's narrow residual (about 0.015) lies over 0.01
+    monkeypatch.setattr(model, "RESIDUAL_LIMITS", {"narrow": 0.01, "wide": 1.0})
+    with pytest.raises(model.ModelError, match="narrow fit of vga_pair"):
+        model.fit_folder(tmp_path)
+    monkeypatch.setattr(model, "RESIDUAL_LIMITS", {"narrow": 0.05, "wide": 1.0})
+    fitted = model.fit_folder(tmp_path)
+    assert (tmp_path / "model_narrow.json").is_file()
+    assert fitted["narrow"]["residuals"]["vga_pair"] > 0.01
+
+
+# Monte Carlo draws
+
+def test_draw_spread_and_phase(recorded):
+    nominal = recorded[0]["vga_pair"]
+    key = "a2_pp"
+    high, low = dict(nominal), dict(nominal)
+    high[f"gm_{key}"] *= 1.1
+    low[f"gm_{key}"] *= 0.9
+    drawn = records.draw(nominal, [high, low], 4000)
+    center = records.entry_at_center(nominal, key)
+    ratios = np.array([records.entry_at_center(one, key) for one in drawn]) / center
+    # two samples 10% either side: each draw is 0.1 (z1 - z2), so sigma is 0.1 sqrt(2)
+    assert np.std(ratios.real) == pytest.approx(0.1 * np.sqrt(2), rel=0.05)
+    assert np.max(np.abs(ratios.imag)) < 1e-9
+    other = records.entry_at_center(drawn[0], "b3_nn")
+    assert other == pytest.approx(records.entry_at_center(nominal, "b3_nn"))
+
+
+def test_draw_needs_samples_and_every_entry(recorded):
+    nominal = recorded[0]["vga_pair"]
+    with pytest.raises(WaveError):
+        records.draw(nominal, [nominal], 10)
+    broken = dict(nominal)
+    del broken["tp_b1_np"]
+    with pytest.raises(WaveError):
+        records.draw(broken, [nominal, nominal], 10)
