@@ -177,6 +177,63 @@ Clock gate left off the supplies
    pins before it marks the gate, and the flow script fails when any cell of
    the routed block has a supply pin on no net.
 
+Model
+-----
+
+Stage input fitted as a shunt admittance
+   A conductance, a capacitance and a lossy coil to ground fitted the
+   buffer's input admittance within 0.6% (RMS) over 2.0 to 2.9 GHz but
+   missed it by 55% over 0.5 to 5 GHz, because the termination and the
+   tuning coil return through the gate-bias node and its 10 pF decoupling.
+   The stage module now returns them through an internal node with its own
+   capacitance and conductance, which fits within 0.011% over the narrow
+   band and 0.4% over the wide one.
+
+Driver S-parameters off by 0.058 without reverse transmission
+   The cascode leaves 0.26 mS of reverse admittance in the driver, and
+   between 50 ohm ports it moves S21 by 2%. The stage module carries a
+   reverse conductance and capacitance, and the driver's narrow-band
+   residual fell to 0.0034.
+
+VGA output admittance moves with the code
+   Fitted with every bit off, the VGA pair missed its S-parameters by 0.023
+   with every bit on, because each switched-on unit adds a little
+   conductance and capacitance at its output. The input and output
+   admittances are fitted halfway between every bit off and every bit on,
+   for a worst residual of 0.015 over all ten VGA states.
+
+No token pasting in OpenVAF
+   The first VGA module built the names of its 40 transconductances with
+   a pasting macro, which OpenVAF's preprocessor refused. Each
+   transconductance is a plain macro call with its names written out, and
+   ``ln`` (a keyword) is not used as a parameter name.
+
+Monte Carlo drawn from the fitted parameters
+   The first ``make model-mc`` drew each DAC bit's gm, zero and pole from
+   the covariance of the ten mismatch fits, and gave a mean RMS phase
+   error of 9.1 deg at tt, with 115 of 200 samples over 5 deg, while the
+   ten transistor samples lay between 1.0 and 1.7 deg. The zero of one
+   feedthrough entry of VGA B ranged from 9 ns to 4.1 us over the samples,
+   because the real part of that small entry passes near zero, and the
+   draw paired such zeros with ordinary transconductances. The Monte Carlo
+   now draws each entry's complex value at 2.45 GHz and keeps the nominal
+   pole.
+
+Model bench time
+   The first model bench took 65 s of CPU at ss_hot, 48 s of it in the
+   block runs, because every block sat in one deck and all of them were
+   solved in each of the 70 AC runs for the VGA states. The VGA pair now
+   runs in a deck of its own, with only its inputs driven in the
+   single-bit states, and the other blocks run once for each of their four
+   drives. The bench takes 37 to 43 s of CPU at four corners and 100 s at
+   ff_cold, where the block runs and the chain take longest, with the same figures
+   to the third digit.
+
+Model deck without the kit header
+   The first model deck took its supply from the parameter vdd, which only
+   the kit header defines, so ngspice stopped with an undefined parameter.
+   The state decks now carry the corner's supply as numbers.
+
 Kit and tools
 -------------
 

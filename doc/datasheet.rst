@@ -1,0 +1,219 @@
+goldphase datasheet
+===================
+
+goldphase is a 5-bit phase shifter for one transmit element of a 2.4 GHz
+phased-array radio, on SKY130. It steps the phase of a 2.45 GHz carrier in 32
+steps of 11.25 degrees between 50 ohm ports, from a 1.62 to 1.98 V supply and
+from -40 to 85 C. A lumped quadrature hybrid splits the input into I and Q, a
+cascode buffer drives a lumped rat-race, two current-steering VGAs weight the
+differential signal with rounded cosine and sine codes, and two lumped
+high-pass hybrids interpolate between them within one quadrant. A cascode
+driver delivers the result. A mode sequencer, clocked at 50 MHz from the beam
+controller's clock, turns the bias on and off and tells you when the output
+is ready.
+
+You get the chain as ngspice netlists (spice/), the drawn VGA pair
+(layout/vga_pair.py), the sequencer as synthesisable SystemVerilog
+(rtl/sequencer.sv), a Verilog-A model for system simulation
+(model/goldphase.va) and one Touchstone file a state (``make touchstone``).
+
+.. code-block:: text
+
+                   hybrid90_lp    spdt        buffer    hybrid180     vga_pair        2 x hybrid90_hp   spdt        driver
+   RF_IN --[L-C]--> [ I / Q ] --> [ I|Q ] -C-> [casc] -C-> [ +/- ] -C-> [ A: wa/15 ] --> [ p: A+, B+ ] --> [ p|n ] -C-> [casc] -C-> RF_OUT
+                                   quad0                                 [ B: wb/15 ]     [ n: A-, B- ]     quad1
+
+   -C- is a 10 pF MIM DC block. bias feeds the buffer, the VGA pair and the driver.
+   sequencer (clk, rst_n, mode) drives bias_en, rf_en and precharge, and raises ready.
+
+Pins
+----
+
+The chain (subcircuit ``goldphase`` in spice/goldphase.sp):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - rf_in, rf_out
+     - RF
+     - 50 ohm ports, DC-free through MIM blocks
+   * - quad1, quad0
+     - in
+     - quadrant bits; quad0 selects Q at the input, quad1 side n at the output
+   * - wa3..wa0, wb3..wb0
+     - in
+     - DAC words of VGA A and VGA B, binary, wa3 the MSB
+   * - bias_en, rf_en, precharge
+     - in
+     - from the sequencer
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+
+The sequencer (module ``sequencer`` in rtl/sequencer.sv):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 50 MHz, the beam controller's clock
+   * - rst_n
+     - in
+     - active low; clears every output at once (deep sleep), released on the clock
+   * - mode[1:0]
+     - in
+     - 00 deep sleep, 01 keep-alive, 1x active; changed after a rising edge of clk
+   * - bias_en, rf_en, precharge
+     - out
+     - to the chain's pins of the same names
+   * - ready
+     - out
+     - high once the output has settled in active mode
+
+The quadrant bits and weight words come from the beam controller, which holds
+them steady while the element transmits. They are static CMOS inputs with no
+state of their own.
+
+Modes and timing
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode[1:0]
+     - Mode
+     - bias_en
+     - rf_en
+     - What runs
+   * - 00
+     - deep sleep
+     - 0
+     - 0
+     - nothing; the bias core is off and the sequencer's clock is gated
+   * - 01
+     - keep-alive
+     - 1
+     - 0
+     - bias core and bias lines at their active levels, stages at a trickle, ports matched
+   * - 1x
+     - active
+     - 1
+     - 1
+     - full current
+
+The mode pins are sampled by the first rising edge of clk after they change,
+with no synchroniser, so they must meet the sequencer's input timing (a minimum
+input delay of 0.5 ns after the edge). The sequencer acts on the edges in the
+table below. Edge 0 is the first edge that samples the new mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Edge 0
+     - Later edges
+   * - keep-alive to active
+     - rf_en and precharge rise
+     - precharge falls at edge 2, ready rises at edge 3
+   * - deep sleep to active
+     - bias_en rises, the start wait of START_CYCLES begins
+     - rf_en and precharge rise at edge START_CYCLES - 2, precharge falls at edge START_CYCLES, ready rises at edge START_CYCLES + 1
+   * - deep sleep to keep-alive
+     - bias_en rises, the start wait begins
+     - precharge is high over the last two cycles of the wait
+   * - active to keep-alive
+     - rf_en and ready fall
+     -
+   * - any mode to deep sleep
+     - every output falls
+     - the clock gate closes
+
+The start wait runs whenever bias_en rises, so a request for active that
+arrives during the wait is held until at most two cycles of it remain. With
+the defaults (START_CYCLES = 64, PRECHARGE_CYCLES = 2, SETTLE_CYCLES = 1) ready
+rises 80 ns after the mode pin when waking from keep-alive, and 1.3 us after
+it when waking from deep sleep. After rst_n is released, the first two edges
+that reach the sequencer only release its reset.
+
+WAKE_FIGURE
+
+State map
+---------
+
+State k (0 to 31) has quadrant k div 8 on quad1 and quad0 and step i = k mod 8.
+State k lags state 0 by 11.25 k degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step i
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - wa
+     - 15
+     - 15
+     - 14
+     - 12
+     - 11
+     - 8
+     - 6
+     - 3
+   * - wb
+     - 0
+     - 3
+     - 6
+     - 8
+     - 11
+     - 12
+     - 14
+     - 15
+
+The words are round(15 cos(11.25 i deg)) and round(15 sin(11.25 i deg)).
+Rounding alone leaves 0.35 deg RMS phase error and 0.23 dB RMS gain error.
+
+Characteristics
+---------------
+
+RESULTS_INTRO
+
+.. include:: datasheet_rows.rst
+
+PLOTS
+
+Integration
+-----------
+
+The RF ports are DC-free and need no bias. The lumped inductors are models
+with a Q of 15 at 2.45 GHz and sit outside the drawn core, so you must place
+them (or their real counterparts) with the values in spice/goldphase.sp and the
+hybrid netlists. The chain carries 80 pF of MIM decoupling on vdd.
+
+The sequencer's netlist in the benches is the yosys netlist of rtl/sequencer.sv
+on sky130_fd_sc_hd cells at transistor level, on the chain's vdd. If you change
+START_CYCLES, keep the wait longer than the worst bias start-up (bias.startup_us)
+plus the settling of the bias filters.
+
+INTEGRATION_MORE
+
+Model
+-----
+
+MODEL_TEXT
+
+What was not run
+----------------
+
+NOT_RUN
