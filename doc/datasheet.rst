@@ -211,7 +211,85 @@ INTEGRATION_MORE
 Model
 -----
 
-MODEL_TEXT
+model/goldphase.va is a small-signal model of the chain for OpenVAF, for system
+simulation in ngspice. ``make model`` compiles it into build/model/goldphase.osdi,
+which you load with ``pre_osdi``. Each leaf block has its module, written as
+conductances, charges and transconductances:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Stands for
+     - Form
+   * - lumped_inductor
+     - lumped_inductor
+     - series inductance and loss resistance
+   * - hybrid90_lp
+     - hybrid90_lp
+     - four series coils with their loss, four shunt capacitors
+   * - hybrid90_hp
+     - hybrid90_hp
+     - four series capacitors, four shunt coils with their loss and wire capacitance
+   * - hybrid180
+     - hybrid180
+     - three low-pass coils, the high-pass capacitor and its two shunt coils, four shunt capacitors
+   * - spdt
+     - spdt
+     - a conductance and a capacitance between each pair of ports and from each port to
+       ground, for sel low and sel high, blended by V(sel)/vdd
+   * - stage
+     - buffer, driver
+     - input returning through the gate-bias node, forward transconductance with one pole
+       and one zero, reverse conductance and capacitance, output conductance,
+       capacitance and shunt coil
+   * - vga_pair
+     - vga_pair
+     - 3 by 3 input admittance over in_p, in_n and gate_bias, 2 by 2 output admittance of
+       each VGA, and for each VGA a 2 by 2 transconductance of each DAC bit, weighted by
+       V(bit)/vdd, plus the feedthrough with every bit off, each with one pole and one zero
+
+The parameters come from block runs at the corner being judged, through the kit
+models and the netlists that the chain simulates, with the VGA pair from its
+extraction and the bias block attached as in the chain. Each RF port is driven in
+turn through 1 F while the others sit at AC ground, and ports that float at DC are
+held at 0 V through 1 H. The VGA pair runs with every bit off, each bit on alone,
+and every bit on. res_generic_po and cap_mim_m3_1 run at two sizes each, so every
+termination, DC block and the match capacitor takes its value at the corner from
+its own width and length. The fit is least squares over 2.0 to 2.9 GHz for the
+comparison with the chain, and over 0.5 to 5 GHz for the full-band record. The
+model bench fails where a block's narrow-band fit residual (the largest error of any
+S-parameter in 50 ohm) exceeds 0.05, or its wide-band one 0.2.
+
+goldphase/model.py writes the model network from spice/goldphase.sp, so it keeps the
+parent's connectivity. The bias block, the supply decoupling and the wire
+capacitance of the bias lines carry no signal and are left out. The model and the
+chain then run the 32 states between 50 ohm ports, and RMS phase error is taken as
+the sparams bench takes it. The model bench prints these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - phase_rms_delta_deg
+     - model RMS phase error less the chain's, in magnitude, at 2.45 GHz (row model_agreement)
+   * - phase_rms_model_deg
+     - RMS phase error of the model over the 32 states (row model_phase_error_rms)
+   * - phase_rms_chain_deg
+     - RMS phase error of the chain over the 32 states
+   * - state_phase_delta_max_deg
+     - largest phase difference of one state between model and chain, about the mean difference
+   * - state_gain_delta_max_db
+     - largest gain difference of one state between model and chain, about the mean difference
+
+MODEL_TABLE
+
+The Monte Carlo and full-band records come from the model, outside CI, and are
+kept with their runs and failures in doc/model_records.rst. ``make model-band``
+runs the model from 0.5 to 5 GHz in every state and the chain every 0.5 GHz, and
+``make model-mc`` draws 200 samples of the DAC and pair mismatch seen in ten
+transistor mismatch runs at tt and ss_cold.
 
 What was not run
 ----------------

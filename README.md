@@ -166,66 +166,11 @@ signoff/vga_pair.toml.
 
 ## Behavioural model
 
-model/goldphase.va is a small-signal model of the chain for OpenVAF. `make model`
-compiles it into build/model/goldphase.osdi, which the model bench loads with
-`pre_osdi`. Each leaf block has its module, written as conductances, charges and
-transconductances:
-
-| module | stands for | form |
-|---|---|---|
-| lumped_inductor | lumped_inductor | series inductance and loss resistance |
-| hybrid90_lp | hybrid90_lp | four series coils with their loss, four shunt capacitors |
-| hybrid90_hp | hybrid90_hp | four series capacitors, four shunt coils with their loss and wire capacitance |
-| hybrid180 | hybrid180 | three low-pass coils, the high-pass capacitor and its two shunt coils, four shunt capacitors |
-| spdt | spdt | a conductance and a capacitance between each pair of ports and from each port to ground, for sel low and sel high, blended by V(sel)/vdd |
-| stage | buffer, driver | gate capacitance, termination and tuning coil returning through the gate-bias node, forward transconductance with one pole and one zero, reverse conductance and capacitance, output conductance, capacitance and shunt coil |
-| vga_pair | vga_pair | 3 by 3 input admittance over in_p, in_n and gate_bias, 2 by 2 output admittance of each VGA, and for each VGA a 2 by 2 transconductance of each DAC bit, weighted by V(bit)/vdd, plus the feedthrough with every bit off, each with one pole and one zero |
-
-The model bench (`python3 -m goldphase.model`, a command bench) works at the corner
-being judged. It runs every leaf block through the kit models and the netlists that the
-chain simulates, with the VGA pair from its extraction and the bias block attached as
-in the chain. Each RF port is driven in turn through a 1 F capacitor while the others sit
-at AC ground, and ports that float at DC are held at 0 V by a 1 H inductor, as the
-chain holds them. The VGA pair runs with every bit off, each bit on alone, and every bit
-on. res_generic_po and cap_mim_m3_1 run at two sizes each, which give the sheet
-resistance and width loss of the one and the area capacitance and edge growth of the
-other, so every termination, DC block and the match capacitor of the parent takes its
-value at the corner from its own width and length.
-
-The parameters are fitted by least squares over 2.0 to 2.9 GHz for the comparison with
-the chain, and over 0.5 to 5 GHz for the full-band record. Each block's fit residual is
-the largest error of any of its S-parameters in 50 ohm over the band, printed as
-`fit_narrow_BLOCK` and `fit_wide_BLOCK`. The bench fails where a narrow-band residual
-exceeds 0.05 or a wide-band one 0.2. goldphase/model.py writes the model network from
-spice/goldphase.sp, so it keeps the parent's connectivity exactly. The bias block, the
-supply decoupling and the wire capacitance of the bias lines carry no signal and are
-left out. The model and the chain then run the 32 states of the sparams bench between
-50 ohm ports, and RMS phase error is taken as that bench takes it.
-
-| figure | meaning |
-|---|---|
-| phase_rms_delta_deg | model RMS phase error less the chain's, in magnitude, at 2.45 GHz |
-| phase_rms_model_deg | RMS phase error of the model over the 32 states |
-| phase_rms_chain_deg | RMS phase error of the chain over the 32 states |
-| state_phase_delta_max_deg | largest phase difference of one state between model and chain, about the mean difference |
-| state_gain_delta_max_db | largest gain difference of one state between model and chain, about the mean difference |
-
-These figures come from `signoff sim signoff/goldphase.toml model --corner CORNER
---samples 0` on this branch, outside CI. The chain's figure equals the sparams bench's
-at each corner.
-
-| corner | phase_rms_delta_deg | phase_rms_model_deg | phase_rms_chain_deg | state_phase_delta_max_deg | state_gain_delta_max_db | CPU |
-|---|---|---|---|---|---|---|
-| tt | 0.012 | 0.969 | 0.981 | 0.093 | 0.021 | 43 s |
-| ss_cold | 0.00004 | 2.615 | 2.615 | 0.048 | 0.016 | 39 s |
-| ss_hot | 0.014 | 2.017 | 2.003 | 0.088 | 0.025 | 39 s |
-| ff_cold | 0.018 | 1.240 | 1.223 | 0.146 | 0.031 | 100 s |
-| ff_hot | 0.022 | 0.748 | 0.726 | 0.175 | 0.036 | 37 s |
-
-`make model-band` runs the model over 0.5 to 5 GHz in every state and the chain at every
-0.5 GHz, and `make model-mc` draws 200 Monte Carlo samples of the DAC from ten mismatch
-runs of the model bench at tt and ss_cold (benches/model_records.toml). Their results are
-in doc/model_records.rst.
+model/goldphase.va is a small-signal Verilog-A model of the chain for OpenVAF, one module
+a leaf block, whose parameters the model bench fits to block runs at the corner being
+judged. `make model` compiles it, `make model-band` records it from 0.5 to 5 GHz and
+`make model-mc` draws 200 Monte Carlo samples of the DAC. The datasheet
+(doc/datasheet.rst) describes it, and doc/model_records.rst holds the records.
 
 The design review of the plan, with the test or run that covers each finding, is in
 doc/design_review.rst. Design failures met on the way, with cause and fix, are in
