@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from . import sparams, states
-from .waves import WaveError
+from .waves import WaveError, read
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 STAMP = "Made by goldphase/plots.py from {run}"
@@ -81,11 +81,45 @@ def sweeps(folder, run, target):
     plt.close(figure)
 
 
+WAKE_VECTORS = ("v(rf_out)", "v(source)", "v(clk)", "v(mode1)", "v(rf_en)", "v(ready)")
+
+
+def wake(folder, run, target):
+    """The output and the sequencer's pins around the change from keep-alive to active."""
+    time, vectors = read(Path(folder) / "wake.dat", WAKE_VECTORS)
+    mode = vectors["v(mode1)"]
+    high = mode.max()
+    changed = np.flatnonzero(mode > high / 2)
+    if len(changed) == 0:
+        raise WaveError("the mode pin never rises in wake.dat")
+    start = time[changed[0]]
+    shown = (time > start - 30e-9) & (time < start + 110e-9)
+    nanoseconds = (time[shown] - start) * 1e9
+    figure, (output, pins) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True,
+                                          gridspec_kw={"height_ratios": (2, 1.4)})
+    output.plot(nanoseconds, vectors["v(rf_out)"][shown] * 1e3, lw=0.3, color="tab:blue")
+    output.set_ylabel("rf_out (mV)")
+    output.set_title("Wake from keep-alive, state 4, -20 dBm in", fontsize=10)
+    for offset, name in enumerate(("v(clk)", "v(mode1)", "v(rf_en)", "v(ready)")):
+        pins.plot(nanoseconds, vectors[name][shown] / high + 1.3 * (3 - offset), lw=0.8)
+        pins.text(-29, 1.3 * (3 - offset) + 0.3, name[2:-1], fontsize=7)
+    pins.set_yticks([])
+    pins.set_xlabel("time from the mode pin change (ns)")
+    for axis in (output, pins):
+        axis.grid(alpha=0.3)
+        axis.set_xlim(-30, 110)
+    stamp(figure, run)
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure.savefig(target, dpi=110)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from signoff runs.")
-    parser.add_argument("plot", choices=("states", "sweeps"))
+    parser.add_argument("plot", choices=("states", "sweeps", "wake"))
     parser.add_argument("folder", help="states: the spec folder of a signoff run holding sparams at the five corners; "
-                                       "sweeps: the sparams run folder of make touchstone")
+                                       "sweeps: the sparams run folder of make touchstone; "
+                                       "wake: a run folder of the wake bench")
     parser.add_argument("--run", required=True, help="words naming the run, printed on each plot")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args()
@@ -94,6 +128,9 @@ def main():
         if arguments.plot == "states":
             print("plotting gain and phase error against state")
             state_errors(arguments.folder, arguments.run, out / "state_errors.png")
+        elif arguments.plot == "wake":
+            print("plotting the wake waveform")
+            wake(arguments.folder, arguments.run, out / "wake.png")
         else:
             print("plotting S-parameters against frequency")
             sweeps(Path(arguments.folder), arguments.run, out / "sparams_tt.png")
