@@ -6,7 +6,7 @@ CORNER ?= tt
 BENCH ?= sparams
 JOBS ?= 2
 
-.PHONY: main check deps gmid sizing bench signoff layout extract layout-plot crossings clean
+.PHONY: main check deps gmid sizing sequencer bench signoff layout extract layout-plot crossings clean
 
 # Run the whole chain at typical and print the 32-state table
 main: deps gmid layout extract
@@ -34,8 +34,19 @@ build/gmid/nfet_01v8.csv: goldphase/gmid.py build/deps.stamp
 sizing: gmid
 	$(PYTHON) -m goldphase.sizing
 
+# Synthesise the sequencer to kit cells and write it as a transistor-level subcircuit
+sequencer: build/sequencer/sequencer.spice
+
+build/sequencer/sequencer.v: rtl/sequencer.sv rtl/synth.tcl
+	mkdir -p build/sequencer
+	yosys -q -l build/sequencer/synth.log -c rtl/synth.tcl
+
+build/sequencer/sequencer.spice: build/sequencer/sequencer.v goldphase/gates.py
+	$(PYTHON) -m goldphase.gates build/sequencer/sequencer.v $@
+	grep -q '^.subckt sequencer clk rst_n mode1 mode0 bias_en rf_en precharge ready vdd vss$$' $@
+
 # Run one bench at one corner, for example make bench BENCH=wake CORNER=ss_cold
-bench: deps gmid layout extract
+bench: deps gmid layout extract sequencer
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Draw the VGA pair from the kit's device generators
@@ -58,7 +69,7 @@ layout-plot: build/gds/vga_pair.gds
 	$(PYTHON_EXE) layout/plot.py
 
 # Run the whole sign-off
-signoff: deps gmid layout extract
+signoff: deps gmid layout extract sequencer
 	signoff run $(CONFIG)
 
 # Run the shortest bench of each block at the crossed corners, outside CI
@@ -68,7 +79,7 @@ signoff: deps gmid layout extract
 CROSSING_BENCHES := sparams hybrids dcplan bias wake bias_loop keepalive
 CROSSINGS ?= 3
 
-crossings: deps gmid layout extract
+crossings: deps gmid layout extract sequencer
 	rm -rf build/crossings && mkdir -p build/crossings
 	$(PYTHON) -m goldphase.crossings corners | tr ' ' '\n' | xargs -P $(CROSSINGS) -I CORNER sh -c '\
 		echo "crossings: CORNER"; \
