@@ -1,14 +1,41 @@
-goldphase supply current in each mode
+goldphase supply current in each mode through the sequencer
 
 .include ../spice/goldphase.sp
+.include ../build/sequencer/sequencer.spice
 
-* active from the start, keep-alive at 200 ns, deep sleep at 400 ns
-.param to_keepalive=200.3n to_sleep=400.3n stop=1000n
+* clock and events
+* The sequencer leaves reset in deep sleep and active is asked for from the start. bias_en rises
+* on edge 2, rf_en on edge 64 and ready on edge 67. Keep-alive is asked for 0.5 ns after edge 80
+* and deep sleep 0.5 ns after edge 96. Each current is averaged over whole clock periods once its
+* mode has settled, deep sleep with the clock still running and the clock gate closed.
+.param period=20n first_edge=5n edge=150p clock_edge=0.3n
+.param reset_off=2n
+.param to_keepalive={first_edge + 80*period + 0.65n}
+.param to_sleep={first_edge + 96*period + 0.65n}
+.param stop={first_edge + 128*period}
+.csparam vdd={vdd}
+.csparam stop={stop}
 
 vsupply vdd 0 {vdd}
-vbias_en bias_en 0 pwl(0 {vdd} {to_sleep} {vdd} {to_sleep + 0.2n} 0)
-vrf_en rf_en 0 pwl(0 {vdd} {to_keepalive} {vdd} {to_keepalive + 0.2n} 0)
-vprecharge precharge 0 0
+
+* 50 MHz clock from a kit clock buffer on its own supply
+* The clock supply's current, which charges the clk pin, is not VDD current.
+vclock_supply clock_vdd 0 {vdd}
+vclock_pulse clock_drive 0 pulse(0 {vdd} {first_edge - clock_edge/2} {clock_edge} {clock_edge} {period/2 - clock_edge} {period})
+xclock_driver clock_drive 0 0 clock_vdd clock_vdd clk sky130_fd_sc_hd__clkbuf_1
+cclock_wire clk 0 5f
+
+* reset and mode pins from 1 kohm, 150 ps edges: active, then keep-alive, then deep sleep
+vreset reset_source 0 pwl(0 0 {reset_off} 0 {reset_off + edge} {vdd})
+rreset reset_source rst_n 1k
+vmode1 mode1_source 0 pwl(0 {vdd} {to_keepalive} {vdd} {to_keepalive + edge} 0)
+rmode1 mode1_source mode1 1k
+vmode0 mode0_source 0 pwl(0 {vdd} {to_sleep} {vdd} {to_sleep + edge} 0)
+rmode0 mode0_source mode0 1k
+
+xsequencer clk rst_n mode1 mode0 bias_en rf_en precharge ready vdd 0 sequencer
+* ready goes to the beam controller: wire and one input
+cready ready 0 10f
 
 * state 4 (wa = wb = 11, quadrant 0)
 .include state4_pins.inc
@@ -19,13 +46,41 @@ rload rf_out 0 50
 
 xdut rf_in rf_out quad1 quad0 wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 bias_en rf_en precharge vdd 0 goldphase
 
-.save i(vsupply)
-.tran 0.1n {stop} 0 1n
+.save i(vsupply) v(rf_en) v(bias_en) v(xsequencer.gated_clk)
+
+* Use KLU, and a truncation tolerance of 2 because the gate-level start count slipped with
+* the default of 7 at 1 ns steps.
+.options klu trtol=2
+
+.control
+tran 5p $&stop 0 2n
+echo "supply bench: transient done"
 
 * whole clock periods, each after its mode has settled
-.meas tran supply_active avg i(vsupply) from=100n to=200n
-.meas tran supply_keepalive avg i(vsupply) from=300n to=400n
-.meas tran supply_sleep avg i(vsupply) from=800n to=1000n
-.meas tran active_mw param='-supply_active*vdd*1e3'
-.meas tran keepalive_ma param='-supply_keepalive*1e3'
-.meas tran sleep_ua param='-supply_sleep*1e6'
+meas tran supply_active avg i(vsupply) from=1445n to=1605n
+meas tran supply_keepalive avg i(vsupply) from=1765n to=1925n
+meas tran supply_sleep avg i(vsupply) from=2365n to=2565n
+
+* modes that the sequencer reached in the same windows
+meas tran rf_en_active avg v(rf_en) from=1445n to=1605n
+meas tran rf_en_keepalive avg v(rf_en) from=1765n to=1925n
+meas tran bias_en_keepalive avg v(bias_en) from=1765n to=1925n
+meas tran bias_en_sleep avg v(bias_en) from=2365n to=2565n
+meas tran gated_keepalive max v(xsequencer.gated_clk) from=1765n to=1925n
+meas tran gated_sleep max v(xsequencer.gated_clk) from=2365n to=2565n
+
+* Print no figure unless the sequencer reached each mode and closed its clock gate in deep sleep
+let level = vdd / 2
+let reached = (rf_en_active gt level) * (rf_en_keepalive lt level) * (bias_en_keepalive gt level)
+let reached = reached * (bias_en_sleep lt level) * (gated_keepalive gt level) * (gated_sleep lt level)
+if reached
+  let active_mw = -supply_active * vdd * 1e3
+  let keepalive_ma = -supply_keepalive * 1e3
+  let sleep_ua = -supply_sleep * 1e6
+  echo "active_mw = $&active_mw"
+  echo "keepalive_ma = $&keepalive_ma"
+  echo "sleep_ua = $&sleep_ua"
+else
+  echo "supply bench: no figures, the sequencer did not reach every mode"
+end
+.endc

@@ -1,51 +1,72 @@
-goldphase wake from keep-alive to active
+goldphase wake from keep-alive to active through the sequencer
 
 .include ../spice/goldphase.sp
+.include ../build/sequencer/sequencer.spice
 
-* the mode pin changes 0.5 ns after a clock edge, so the next edge samples it 19.5 ns later,
-* and rf_en and precharge follow that edge by 0.3 ns of clock-to-output delay
-.param edge=40n period=20n
-.param mode_change={edge + 0.5n}
-.param rf_on={edge + period + 0.3n}
-.param precharge_off={rf_on + 2*period}
-* ready follows rf_en by the sequencer's default PRECHARGE_CYCLES + SETTLE_CYCLES = 3 cycles
-.param ready={rf_on + 3*period}
-.param stop=240n final_window=20n
-.csparam mode_change={mode_change}
-.csparam ready={ready}
+* clock and events
+* The sequencer leaves reset in deep sleep, so keep-alive is asked for from the start. Edges 0
+* and 1 release the reset, bias_en rises on edge 2, and the start wait ends with precharge over
+* edges 64 to 66. The chain then settles in keep-alive for ten cycles, and the mode pin asks for
+* active 0.5 ns after edge 76.
+.param period=20n first_edge=5n edge=150p clock_edge=0.3n
+.param reset_off=2n
+.param mode_change={first_edge + 76*period + 0.65n}
+.param tone_on={mode_change - 20n}
+.param stop={mode_change + 110n} final_window=20n
+.csparam vdd={vdd}
 .csparam final_window={final_window}
 
-* mode pin, 0.2 ns edge, loaded by the sequencer's input estimate
-* The clock itself is left out until the sequencer is on VDD: an unloaded pulse source
-* here made ngspice stop with a timestep too small at its falling edges.
-vmode mode1 0 pwl(0 0 {mode_change} 0 {mode_change + 0.2n} {vdd})
-rmode mode1 0 100k
-
-* keep-alive, then active one clock later, with two cycles of precharge
 vsupply vdd 0 {vdd}
-vbias_en bias_en 0 {vdd}
-vrf_en rf_en 0 pwl(0 0 {rf_on} 0 {rf_on + 0.2n} {vdd})
-vprecharge precharge 0 pwl(0 0 {rf_on} 0 {rf_on + 0.2n} {vdd} {precharge_off} {vdd} {precharge_off + 0.2n} 0)
+
+* 50 MHz clock from a kit clock buffer on its own supply
+* A pulse source drives the buffer through the start wait and a sine takes over from edge
+* 76, after the tone has started. Every corner of a pulse source is a breakpoint, where ngspice
+* restarts its integration with a first-order step, and that kicked the output phase by 6 deg at
+* every clock edge. The breakpoints are what keep the logic edges resolved at long steps, so the
+* sine may only run while the tone holds the step short.
+.param pulses=76
+vclock_supply clock_vdd 0 {vdd}
+vclock_pulse clock_pulse 0 pulse(0 {vdd} {first_edge - clock_edge/2} {clock_edge} {clock_edge} {period/2 - clock_edge} {period} {pulses})
+vclock_sine clock_drive clock_pulse sin({vdd/2} {vdd/2} {1/period} {first_edge + (pulses - 0.25)*period} 0 -90)
+xclock_driver clock_drive 0 0 clock_vdd clock_vdd clk sky130_fd_sc_hd__clkbuf_1
+cclock_wire clk 0 5f
+
+* reset and mode pins from 1 kohm, 150 ps edges
+vreset reset_source 0 pwl(0 0 {reset_off} 0 {reset_off + edge} {vdd})
+rreset reset_source rst_n 1k
+vmode1 mode1_source 0 pwl(0 0 {mode_change} 0 {mode_change + edge} {vdd})
+rmode1 mode1_source mode1 1k
+vmode0 mode0_source 0 {vdd}
+rmode0 mode0_source mode0 1k
+
+xsequencer clk rst_n mode1 mode0 bias_en rf_en precharge ready vdd 0 sequencer
+* ready goes to the beam controller: wire and one input
+cready ready 0 10f
 
 * state 4 (wa = wb = 11, quadrant 0)
 .include state4_pins.inc
 
-* -20 dBm tone from 50 ohm, 50 ohm load
-vsource source 0 sin(0 63.2m 2.45e9)
+* -20 dBm tone from 50 ohm, started ahead of the mode change, 50 ohm load
+vsource source 0 sin(0 63.2m 2.45e9 {tone_on})
 rsource source rf_in 50
 rload rf_out 0 50
 
 xdut rf_in rf_out quad1 quad0 wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 bias_en rf_en precharge vdd 0 goldphase
 
-.save v(rf_out) v(source)
-.tran 4p {stop} 0 5p
+.save v(rf_out) v(source) v(clk) v(mode1) v(rf_en) v(ready)
+* Use KLU, and a truncation tolerance of 2 so that the step follows the tone and the logic
+* edges. With the default of 7 the step grew to 50 ps, the output phase moved by 0.8 deg with
+* each change of step, and the gate-level start count slipped at 1 ns steps.
+.options klu trtol=2
+.tran 5p {stop} 0 2n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata wake.dat v(rf_out) v(source)
-echo "mode_change $&mode_change" > schedule.txt
+wrdata wake.dat v(rf_out) v(source) v(clk) v(mode1) v(rf_en) v(ready)
+echo "vdd $&vdd" > schedule.txt
 echo "final_window $&final_window" >> schedule.txt
-echo "ready $&ready" >> schedule.txt
+* shipped PRECHARGE_CYCLES + SETTLE_CYCLES
+echo "ready_edges 3" >> schedule.txt
 .endc

@@ -166,8 +166,67 @@ New input-match nodes in the DC plan bench
    stopped with "bad node type". The new nodes now sit in one max() around
    the old expression, and the bench runs at every corner.
 
+Sequencer in the benches
+------------------------
+
+The wake, deepwake and supply benches run the gate-level sequencer
+(``make sequencer``) on the chain's VDD. These failures were met while
+they were brought up at tt.
+
+Start count slipped at long steps
+   The first wake run with the sequencer raised precharge on edge 70 of
+   the start wait instead of edge 62, because one decrement went from 45
+   to 46. The run used trapezoidal integration with the default truncation
+   tolerance (trtol 7) and a 1 ns maximum step. The same stretch counted
+   right with Gear integration, with a 0.1 ns maximum step, or with trtol
+   1. The benches use trtol 2, which counted right through the whole
+   start wait, and every figure now rests on a check that rf_en and ready
+   rise the shipped number of clock edges after the edge that started them.
+
+Clock edges kicked the output phase
+   With a pulse source on the clock, the output phase jumped by 5 to 6 deg
+   for about 1 ns after every clock edge, so the output never stayed within
+   3 deg and no wake time came out. The kick stayed with the sequencer
+   taken out and the chain run from DC sources. Every corner of a pulse
+   source is a breakpoint, where ngspice restarts its integration with a
+   first-order step. The clock now comes from a kit clock buffer
+   (sky130_fd_sc_hd__clkbuf_1) whose input is a pulse source through the
+   start wait and a sine from the first edge after the tone starts.
+
+Logic edges skipped on a sine clock
+   A sine alone on the clock buffer leaves no breakpoint near the clock
+   edges. At 0.5 to 1 ns steps the gated clock and the reset release then
+   came out wrong (bias_en on the wrong edge and a corrupted start count).
+   A 0.2 ns maximum step set them right, at a cost that the 64-cycle start
+   wait cannot bear. The pulse source therefore runs until the tone holds
+   the step near 20 ps, and the sine only after that.
+
+Output phase followed the time step
+   Trapezoidal integration warps the tone's frequency, so the output phase
+   of the chain alone moved by -2.2 deg at 12 ps steps and by -11 deg at
+   25 ps against 5 ps steps (a 20 ns piece at tt). The offset cancels
+   against the final value only while the step stays the same. With the
+   default truncation tolerance the step grew to 50 ps and the phase
+   wandered by 0.8 deg either way as the step changed around each clock
+   edge. With trtol 2 it stays within 0.05 deg over a 40 ns piece with the
+   tone, the clocked sequencer and the chain.
+
+Cost of the kit cells
+   The sequencer's 59 kit cells bring the chain's equations from about
+   2300 to 6112 and the cost of one Newton iteration from 8 ms to 23 ms.
+   KLU cut the matrix factor and solve time by about four and a run by
+   about 40%, so the three benches use it.
+
 Kit and tools
 -------------
+
+A deck includes the gate-level sequencer by path
+   signoff reads every file that a deck includes from the project, drops
+   the sky130_fd_sc_hd subcircuits defined there and puts in the kit's own
+   netlist of each cell that the deck reaches. A scratch bench with the
+   sequencer alone showed the ``sequencer`` subcircuit inlined in the run's
+   deck and 25 kit cells in its cells.spice, so the benches include
+   build/sequencer/sequencer.spice by its path from benches/.
 
 A cell named inductor
    signoff takes a cell called ``inductor`` for a kit device (the pattern

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import states, tone
+from . import sequence, states, tone
 from .waves import WaveError, read
 
 
@@ -51,11 +51,37 @@ def function(folder):
     }
 
 
+WAKE_COLUMNS = ("v(rf_out)", "v(source)", "v(clk)", "v(mode1)", "v(rf_en)", "v(ready)")
+DEEP_WAKE_COLUMNS = ("v(rf_out)", "v(source)", "v(clk)", "v(bias_en)", "v(rf_en)", "v(ready)")
+
+
 def wake(folder):
-    event, final, ready = need(schedule(folder), "mode_change", "final_window", "ready")
-    time, waves = read(folder / "wake.dat", ("v(rf_out)", "v(source)"))
-    settle = tone.settle_time(time, waves["v(rf_out)"], waves["v(source)"], event, final)
-    return {"wake_ns": settle * 1e9, "ready_margin_ns": (ready - event - settle) * 1e9}
+    vdd, final, ready_edges = need(schedule(folder), "vdd", "final_window", "ready_edges")
+    time, waves = read(folder / "wake.dat", WAKE_COLUMNS)
+    change, enable, ready = sequence.wake_events(time, waves["v(clk)"], waves["v(mode1)"], waves["v(rf_en)"],
+                                                 waves["v(ready)"], vdd, int(ready_edges))
+    settle = tone.settle_time(time, waves["v(rf_out)"], waves["v(source)"], change, final)
+    edge = sequence.rising(time, waves["v(clk)"], vdd / 2)
+    edge = edge[edge <= change][-1]
+    print(f"mode change {change * 1e9:.2f} ns ({(change - edge) * 1e9:.2f} ns after a clock edge), rf_en {enable * 1e9:.2f} ns, "
+          f"output settled {(change + settle) * 1e9:.2f} ns, ready {ready * 1e9:.2f} ns", flush=True)
+    return {"wake_ns": settle * 1e9, "ready_margin_ns": (ready - change - settle) * 1e9}
+
+
+def deep_wake(folder):
+    values = schedule(folder)
+    vdd, final, tone_on, lead = need(values, "vdd", "final_window", "tone_on", "tone_lead")
+    rf_edges, ready_edges = need(values, "rf_edges", "ready_edges")
+    time, waves = read(folder / "deepwake.dat", DEEP_WAKE_COLUMNS)
+    _, enable, ready = sequence.deep_wake_events(time, waves["v(clk)"], waves["v(bias_en)"], waves["v(rf_en)"],
+                                                 waves["v(ready)"], vdd, int(rf_edges), int(ready_edges))
+    if enable - tone_on < lead:
+        raise WaveError(f"the tone starts {(enable - tone_on) * 1e9:.1f} ns before rf_en, not {lead * 1e9:g} ns or more")
+    settled = tone_on + tone.settle_time(time, waves["v(rf_out)"], waves["v(source)"], tone_on, final)
+    if settled <= enable:
+        raise WaveError("the output was already within the band of its final value before rf_en rose")
+    print(f"rf_en {enable * 1e9:.2f} ns, output settled {settled * 1e9:.2f} ns, ready {ready * 1e9:.2f} ns", flush=True)
+    return {"ready_margin_ns": (ready - settled) * 1e9}
 
 
 def p1db(folder):
@@ -79,7 +105,7 @@ def p1db(folder):
     return {"out_p1db_dbm": tone.compression_point(inputs, outputs)}
 
 
-BENCHES = {"function": function, "wake": wake, "p1db": p1db}
+BENCHES = {"function": function, "wake": wake, "deepwake": deep_wake, "p1db": p1db}
 
 
 def main():

@@ -22,10 +22,12 @@ def test_same_run_with_a_live_output_gives_a_time(tmp_path):
     shutil.copy(CASE / "schedule.txt", tmp_path)
     data = np.loadtxt(CASE / "wake.dat", skiprows=1)
     data[:, 1] = 0.5 * data[:, 2]
-    np.savetxt(tmp_path / "wake.dat", data, header="time v(rf_out) v(source)", comments="")
+    header = (CASE / "wake.dat").read_text().split("\n", 1)[0]
+    np.savetxt(tmp_path / "wake.dat", data, header=header, comments="")
     values = post.wake(tmp_path)
     assert values["wake_ns"] < 1.0
-    assert values["ready_margin_ns"] == pytest.approx(120.3 - 40.5 - values["wake_ns"], abs=1e-6)
+    # drawn mode pin at 40.5 ns and ready at 80.3 ns
+    assert values["ready_margin_ns"] == pytest.approx(80.3 - 40.5 - values["wake_ns"], abs=1e-3)
 
 
 def test_missing_schedule_fails(tmp_path):

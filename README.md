@@ -121,7 +121,7 @@ bit 1 steering lines (LVS fails).
 
 ## Set-up
 
-On a fresh machine of the project's kind (ngspice, Magic, netgen, KLayout, the sky130A
+On a fresh machine of the project's kind (ngspice, Magic, netgen, KLayout, Yosys, the sky130A
 PDK under $PDK_ROOT and the `signoff` command are installed there):
 
 ```
@@ -130,7 +130,10 @@ make check    # the tests of the measurement, sizing and table code
 ```
 
 `make signoff` runs the whole sign-off of the chain, and `make bench BENCH=wake
-CORNER=ss_cold` runs one bench at one corner. `make layout` writes
+CORNER=ss_cold` runs one bench at one corner. `make sequencer` synthesises rtl/sequencer.sv
+with Yosys to sky130_fd_sc_hd cells (build/sequencer/sequencer.v) and writes it as the
+subcircuit `sequencer` with the kit's transistor-level cells (build/sequencer/sequencer.spice),
+which the wake, deepwake and supply benches include. `make layout` writes
 build/gds/vga_pair.gds, `make extract` its netlist, and `make layout-plot` redraws
 doc/vga_pair_layout.png. `make sizing` prints every block's device widths from its
 gm/ID targets and the widths that the netlists carry. `make crossings` runs the
@@ -152,8 +155,9 @@ signoff/vga_pair.toml.
 |---|---|---|
 | sparams | AC, 32 states, each port driven in turn, 2.4 to 2.5 GHz and 0.05 to 10 GHz, reduced with scikit-rf | phase_rms_deg gain_rms_db s11_max_db s22_max_db gain_mean_db mu_min |
 | function | transient through all 32 states, demodulated against the input tone | phase_rms_deg |
-| wake | transient from keep-alive, the mode pin changed 0.5 ns after a clock edge, rf_en and precharge one clock period later | wake_ns ready_margin_ns |
-| supply | transient through active, keep-alive and deep sleep, averaged over whole 20 ns periods | active_mw keepalive_ma sleep_ua |
+| wake | transient through the gate-level sequencer: its start wait in keep-alive, then the mode pin changed 0.5 ns after a clock edge, timed from the pin; no figure unless rf_en rises after the next edge | wake_ns ready_margin_ns |
+| deepwake | transient through the gate-level sequencer from deep sleep to active, time from the output settling to the ready edge with the shipped START_CYCLES | ready_margin_ns |
+| supply | transient through the gate-level sequencer into active, keep-alive and deep sleep, with the clock running, averaged over whole 20 ns periods | active_mw keepalive_ma sleep_ua |
 | bias | transient: supply ramp, bias_en after deep sleep, bias_en again one clock after it fell mid-start, with the stage bias networks attached | startup_us deep_wake_error_pct |
 | p1db | transient with a stepped input in the maximum-gain state | out_p1db_dbm |
 | hybrids | AC of the three hybrids alone on kit terminations, composed into the ideal 32-state chain | phase_rms_differential_deg |
