@@ -7,10 +7,11 @@ goldphase wake from keep-alive to active through the sequencer
 * The sequencer leaves reset in deep sleep, so keep-alive is asked for from the start. Edges 0
 * and 1 release the reset, bias_en rises on edge 2, and the start wait ends with precharge over
 * edges 64 to 66. The chain then settles in keep-alive for ten cycles, and the mode pin asks for
-* active 0.5 ns after edge 76.
+* active 0.75 ns after the source edge 76, which is 0.6 ns (ss_cold) to 0.7 ns (tt) after the
+* edge at the clk pin.
 .param period=20n first_edge=5n edge=150p clock_edge=0.3n
 .param reset_off=2n
-.param mode_change={first_edge + 76*period + 0.65n}
+.param mode_change={first_edge + 76*period + 0.75n}
 .param tone_on={mode_change - 20n}
 .param stop={mode_change + 110n} final_window=20n
 .csparam vdd={vdd}
@@ -19,12 +20,14 @@ goldphase wake from keep-alive to active through the sequencer
 vsupply vdd 0 {vdd}
 
 * 50 MHz clock from a kit clock buffer on its own supply
-* A pulse source drives the buffer through the start wait and a sine takes over from edge
-* 76, after the tone has started. Every corner of a pulse source is a breakpoint, where ngspice
-* restarts its integration with a first-order step, and that kicked the output phase by 6 deg at
-* every clock edge. The breakpoints are what keep the logic edges resolved at long steps, so the
-* sine may only run while the tone holds the step short.
-.param pulses=76
+* A pulse source drives the buffer up to edge 76, which the mode change follows, and a sine takes
+* over from edge 77. Every corner of a pulse source is a breakpoint, where ngspice restarts its
+* integration with a first-order step, and that kicked the output phase by 6 deg at every clock
+* edge. The breakpoints are what keep the logic edges resolved at long steps, so the sine may only
+* run while the tone holds the step short. The pulse edges also keep the buffer delay at 0.14 ns
+* (tt) to 0.24 ns (ss_cold), where the sine's slow slope gave 0.63 ns at ss_cold and put the mode
+* change only 0.1 ns after the edge at the clk pin.
+.param pulses=77
 vclock_supply clock_vdd 0 {vdd}
 vclock_pulse clock_pulse 0 pulse(0 {vdd} {first_edge - clock_edge/2} {clock_edge} {clock_edge} {period/2 - clock_edge} {period} {pulses})
 vclock_sine clock_drive clock_pulse sin({vdd/2} {vdd/2} {1/period} {first_edge + (pulses - 0.25)*period} 0 -90)

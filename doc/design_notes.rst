@@ -201,6 +201,18 @@ Logic edges skipped on a sine clock
    wait cannot bear. The pulse source therefore runs until the tone holds
    the step near 20 ps, and the sine only after that.
 
+Mode change 0.1 ns after the clock edge at ss_cold
+   With the sine also driving edge 76, which the mode change follows, the
+   clock buffer's delay at ss_cold was 0.63 ns against 0.04 ns at tt, so
+   the mode pin changed only 0.1 ns after the edge at the clk pin. The
+   gated clock reaches the flip-flops 0.71 ns after clk at ss_cold (0.39 ns
+   at tt), so that same edge captured the new mode and rf_en rose 19 ns
+   early. The wake bench refused the run, as it must. Edge 76 now comes
+   from the pulse source, which the buffer passes in 0.14 ns (tt) to
+   0.24 ns (ss_cold), and the mode pin changes 0.75 ns after the source
+   edge, which puts it 0.59 ns (ss_cold) to 0.70 ns (tt) after the edge at
+   the clk pin.
+
 Output phase followed the time step
    Trapezoidal integration warps the tone's frequency, so the output phase
    of the chain alone moved by -2.2 deg at 12 ps steps and by -11 deg at

@@ -57,8 +57,9 @@ Plan findings
      - One sky130_fd_sc_hd__dlclkp clock gate, enabled unless the mode is
        deep sleep and the sequencer is already asleep.
      - ``supply.sleep_ua`` at ff_hot with the gate-level sequencer on VDD.
-       Not yet run: the sequencer is not built, and the supply bench has no
-       clocked logic yet.
+       Bench ``supply`` run alone with ``signoff sim`` at ff_hot, the clock
+       running and the gate closed: 1.56 uA (0.38 uA at tt), against
+       1.13 uA in the CI run of commit 6d02cb0 without the sequencer.
    * - 5
      - A start-up that reacts only to a supply ramp, or that disarms when
        bias_en falls mid-start, passes a start-up row measured on a supply
@@ -74,7 +75,7 @@ Plan findings
      - high
      - ``wake_ns`` is timed from the mode pin, changed 0.5 ns after a clock
        edge, with rf_en and precharge one clock period later.
-     - Bench ``wake`` at every corner. In the signoff run of .ci/run on commit 6d02cb0: 39.3 to 48.1 ns from the mode pin, worst at ss_cold.
+     - Bench ``wake`` at every corner. In the signoff run of .ci/run on commit 6d02cb0: 39.3 to 48.1 ns from the mode pin, worst at ss_cold. With the gate-level sequencer driving rf_en and precharge, run alone with ``signoff sim``: 42.6 ns at tt and 46.5 ns at ss_cold.
    * - 7
      - A chain stuck in its zero-current state settles at once onto a dead
        final value and passes the wake and power rows.
@@ -202,18 +203,23 @@ kept here with its status in this tree.
    * - 2
      - Ready comes from a cycle count, so a chain that settles after ready
        still passes the wake and start-up rows.
-     - Wake part handled; deep-sleep part not built yet.
+     - Handled. Both benches run the gate-level sequencer; deepwake run
+       alone with ``signoff sim``: 36.7 ns at tt and 33.1 ns at ss_cold.
      - The wake bench prints ``ready_margin_ns``, the time from settling
-       to the ready edge that the default cycle counts give, held by the
-       row ``wake_ready_margin`` at every corner. The matching check from
-       deep sleep, with the shipped START_CYCLES, waits for the sequencer
-       and is listed in signoff/pending.
+       to the sequencer's own ready edge, held by the row
+       ``wake_ready_margin`` at every corner. Bench ``deepwake`` wakes from
+       deep sleep with the shipped START_CYCLES and prints the same time,
+       held by the row ``deep_wake_ready_margin`` at every corner. Both
+       print no figure unless ready comes the shipped number of clock
+       edges after its start.
    * - 3
      - With no minimum input delay on the mode pins, the clock tree can let
        the same edge capture a new mode, so the wake bench reads a clock
        period short.
-     - Not built yet: the sequencer and its flow do not exist.
+     - Wake bench part handled; the flow is not built yet. A first wake
+       run at ss_cold, whose mode pin changed only 0.1 ns after the clock
+       edge, was refused because the same edge captured it.
      - The flow must set a minimum input delay of 0.5 ns or less on the
-       mode pins, and the wake bench must refuse a run in which rf_en rises
-       before the clock edge after the mode change. Listed in
-       signoff/pending under ``sequencer``.
+       mode pins (listed in signoff/pending under ``sequencer``). The wake
+       bench prints no figure when rf_en rises before the clock edge after
+       the mode change, tested on a drawn case in tests/test_sequence.py.

@@ -119,6 +119,39 @@ and its linearity rows met. Two planted faults are caught: the I and Q throws of
 input SPDT swapped (phase_error_rms fails) and one unit of bit 2 of VGA A drawn on the
 bit 1 steering lines (LVS fails).
 
+### Benches with the gate-level sequencer
+
+The wake, deepwake and supply benches now run the sequencer as its Yosys netlist of
+sky130_fd_sc_hd cells at transistor level, on the chain's VDD and from a 50 MHz clock. They
+were run one bench at one corner with `signoff sim` on the commit that brought them in, not
+yet in a CI run. The CPU column is one thread on this 8-core machine while other work shared it.
+
+| row | figure | limit | corner | figure | CPU |
+|---|---|---|---|---|---|
+| wake from keep-alive, from the mode pin | wake.wake_ns | 100 ns max | tt | 42.55 ns | 434 s |
+| | | | ss_cold | 46.53 ns | 484 s |
+| settling ahead of ready (own) | wake.ready_margin_ns | 0 ns min | tt | 37.20 ns | same run |
+| | | | ss_cold | 34.21 ns | same run |
+| settling ahead of ready after deep sleep (own) | deepwake.ready_margin_ns | 0 ns min | tt | 36.71 ns | 445 s |
+| | | | ss_cold | 33.10 ns | 449 s |
+| active power | supply.active_mw | 115 mW max | tt | 83.93 mW | 417 s |
+| keep-alive current (reported) | supply.keepalive_ma | none | tt | 0.804 mA | same run |
+| | | | ff_hot | 1.129 mA | 485 s |
+| deep-sleep current, clock running and gated | supply.sleep_ua | 10 uA max at ff_hot | ff_hot | 1.563 uA | same run |
+| | | | tt | 0.384 uA | the tt run |
+
+The wake figures sit 1.1 ns (tt) and 1.5 ns (ss_cold) below those of the bench without the
+sequencer, where rf_en came from a source. From the mode pin to rf_en the sequencer takes
+19.8 ns at tt, as the source did, and 20.8 ns at ss_cold, where its gated clock and
+clock-to-output delay add 1.0 ns. The rest is the final value. To hold the run near 7 minutes
+the final window is 90 to 110 ns after the mode change instead of 180 to 200 ns, and the
+gain still falls slowly after it. Moving that window by 10 ns moves wake_ns by 0.4 to 0.6 ns
+at tt and by 0.6 to 0.9 ns at ss_cold, so the figures here read about 1 ns (tt) and 2.5 ns
+(ss_cold) short of a final value taken later. The mode pin also changes 0.70 ns (tt) and
+0.59 ns (ss_cold) after the clock edge at the clk pin, not 0.5 ns. The ready edge itself
+comes 79.8 ns (tt) and 80.7 ns (ss_cold) after the mode pin. The deep-sleep current is
+0.44 uA above that of the bench without the sequencer at ff_hot.
+
 ## Set-up
 
 On a fresh machine of the project's kind (ngspice, Magic, netgen, KLayout, Yosys, the sky130A
