@@ -204,7 +204,8 @@ kept here with its status in this tree.
      - Ready comes from a cycle count, so a chain that settles after ready
        still passes the wake and start-up rows.
      - Handled. Both benches run the gate-level sequencer; deepwake run
-       alone with ``signoff sim``: 36.7 ns at tt and 33.1 ns at ss_cold.
+       alone with ``signoff sim``: 36.7 ns at tt, 33.1 ns at ss_cold and
+       40.6 ns at ff_hot.
      - The wake bench prints ``ready_margin_ns``, the time from settling
        to the sequencer's own ready edge, held by the row
        ``wake_ready_margin`` at every corner. Bench ``deepwake`` wakes from

@@ -134,6 +134,7 @@ yet in a CI run. The CPU column is one thread on this 8-core machine while other
 | | | | ss_cold | 34.21 ns | same run |
 | settling ahead of ready after deep sleep (own) | deepwake.ready_margin_ns | 0 ns min | tt | 36.71 ns | 445 s |
 | | | | ss_cold | 33.10 ns | 449 s |
+| | | | ff_hot | 40.65 ns | 467 s |
 | active power | supply.active_mw | 115 mW max | tt | 83.93 mW | 417 s |
 | keep-alive current (reported) | supply.keepalive_ma | none | tt | 0.804 mA | same run |
 | | | | ff_hot | 1.129 mA | 485 s |
