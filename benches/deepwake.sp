@@ -5,7 +5,7 @@ goldphase wake from deep sleep to active through the sequencer
 
 * clock and events
 * The sequencer leaves reset in deep sleep with its clock gate closed. The mode pin asks for
-* active 0.5 ns after edge 1. The gate opens, edges 2 and 3 release the reset, bias_en rises on
+* active just after edge 1. The gate opens, edges 2 and 3 release the reset, bias_en rises on
 * edge 4, rf_en and precharge on edge 66 and ready on edge 69. The tone starts on edge 64.
 .param period=20n first_edge=5n edge=150p clock_edge=0.3n
 .param reset_off=2n
@@ -20,7 +20,7 @@ vsupply vdd 0 {vdd}
 
 * 50 MHz clock from a kit clock buffer on its own supply
 * A pulse source drives the buffer through the start wait and a sine takes over from edge
-* 64, after the tone has started. Every corner of a pulse source is a breakpoint, where ngspice
+* 65, after the tone has started. Every corner of a pulse source is a breakpoint, where ngspice
 * restarts its integration with a first-order step, and that kicked the output phase by 6 deg at
 * every clock edge. The breakpoints are what keep the logic edges resolved at long steps, so the
 * sine may only run while the tone holds the step short.
