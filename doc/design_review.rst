@@ -84,7 +84,7 @@ Plan findings
        floor (gain above -12 dB, bias core current within 30% of design)
        and prints no figure when it fails.
      - tests/test_tone.py and tests/test_wake_case.py, the latter on a
-       dead-chain wake waveform recorded in tests/cases. Both tests pass in make check. The dead-chain case is a wake run at tt with bias_en held low; its final gain is -144 dB and the measurement refuses it. The nodeset run named in the plan was not made, because the start-up pulls the core out of a nodeset; the held-low bias_en stands in for it.
+       dead-chain wake waveform recorded in tests/cases. Both tests pass in make check. The dead-chain case is a wake run at tt with bias_en held low; its final gain is -144 dB and the measurement refuses it. It was recorded before the sequencer was on VDD, so its clock, mode pin, rf_en and ready columns are drawn. The nodeset run named in the plan was not made, because the start-up pulls the core out of a nodeset; the held-low bias_en stands in for it.
    * - 8
      - After deep sleep, stage gate and filter nodes recharge through
        res_high_po. A 500 ns filter is still 25% off at 1 us, unseen by a
