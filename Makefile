@@ -6,7 +6,7 @@ CORNER ?= tt
 BENCH ?= sparams
 JOBS ?= 2
 
-.PHONY: main check deps gmid sizing bench signoff layout extract layout-plot logic flow model model-mc model-band crossings touchstone plots clean
+.PHONY: main check deps gmid sizing sequencer bench signoff layout extract layout-plot logic flow model model-mc model-band crossings touchstone plots clean
 
 # Run the whole chain at typical and print the 32-state table
 main: deps gmid layout extract
@@ -34,8 +34,19 @@ build/gmid/nfet_01v8.csv: goldphase/gmid.py build/deps.stamp
 sizing: gmid
 	$(PYTHON) -m goldphase.sizing
 
+# Synthesise the sequencer to kit cells and write it as a transistor-level subcircuit
+sequencer: build/sequencer/sequencer.spice
+
+build/sequencer/sequencer.v: rtl/sequencer.sv rtl/synth.tcl
+	mkdir -p build/sequencer
+	yosys -q -l build/sequencer/synth.log -c rtl/synth.tcl
+
+build/sequencer/sequencer.spice: build/sequencer/sequencer.v goldphase/gates.py
+	$(PYTHON) -m goldphase.gates build/sequencer/sequencer.v $@
+	grep -q '^.subckt sequencer clk rst_n mode1 mode0 bias_en rf_en precharge ready vdd vss$$' $@
+
 # Run one bench at one corner, for example make bench BENCH=wake CORNER=ss_cold
-bench: deps gmid layout extract model
+bench: deps gmid layout extract model sequencer
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Draw the VGA pair from the kit's device generators
@@ -86,7 +97,7 @@ model-mc: deps gmid layout extract model
 	$(PYTHON) -m goldphase.records mc build/model/mc_runs/spec/model --corners tt,ss_cold --samples 200 --out build/model/records
 
 # Run the whole sign-off
-signoff: deps gmid layout extract model
+signoff: deps gmid layout extract model sequencer
 	signoff run $(CONFIG)
 
 # Run the shortest bench of each block at the crossed corners, outside CI
@@ -96,7 +107,7 @@ signoff: deps gmid layout extract model
 CROSSING_BENCHES := sparams hybrids dcplan bias wake bias_loop keepalive
 CROSSINGS ?= 3
 
-crossings: deps gmid layout extract
+crossings: deps gmid layout extract sequencer
 	rm -rf build/crossings && mkdir -p build/crossings
 	$(PYTHON) -m goldphase.crossings corners | tr ' ' '\n' | xargs -P $(CROSSINGS) -I CORNER sh -c '\
 		echo "crossings: CORNER"; \
