@@ -3,6 +3,10 @@
 yosys -import
 
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+set out build/sequencer
+if {[info exists ::env(SEQUENCER_OUT)]} {
+    set out $::env(SEQUENCER_OUT)
+}
 
 # Read the kit cells as black boxes, then the design
 read_liberty -lib $liberty
@@ -24,5 +28,5 @@ opt_clean -purge
 # Check and write
 check -assert
 select -assert-count 1 t:sky130_fd_sc_hd__dlclkp_1
-tee -o build/sequencer/cells.txt stat -liberty $liberty
-write_verilog -noattr -noexpr -nohex -nodec build/sequencer/sequencer.v
+tee -o $out/cells.txt stat -liberty $liberty
+write_verilog -noattr -noexpr -nohex -nodec $out/sequencer.v

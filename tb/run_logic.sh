@@ -22,20 +22,11 @@ for file in "${models[@]}" "$liberty"; do
   [ -f "$file" ] || fail "$file is missing"
 done
 
-# Map the RTL to kit cells for the gate-level runs
-echo "logic: synthesising rtl/sequencer.sv with yosys"
-yosys -q -l "$work/synth.log" -p "
-  read_liberty -lib $liberty
-  read_verilog -sv rtl/sequencer.sv
-  synth -top sequencer -flatten
-  dfflibmap -liberty $liberty
-  abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe*
-  opt_clean -purge
-  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
-  check -assert -mapped
-  write_verilog -noattr $work/sequencer_gates.v
-" > /dev/null 2>&1 || fail "yosys failed, see $work/synth.log"
-grep -Eq '^ *sky130_fd_sc_hd__dlclkp_1 +clock_gate ' "$work/sequencer_gates.v" \
+# Map the RTL to kit cells for the gate-level runs, as the analog benches do
+echo "logic: synthesising rtl/sequencer.sv with rtl/synth.tcl"
+SEQUENCER_OUT=$work yosys -q -l "$work/synth.log" -c rtl/synth.tcl > /dev/null 2>&1 \
+  || fail "yosys failed, see $work/synth.log"
+grep -Eq '^ *sky130_fd_sc_hd__dlclkp_1 +clock_gate ' "$work/sequencer.v" \
   || fail "the gate-level netlist lost the clock gate"
 
 # Compile and run one testbench, then read its summary line
@@ -59,12 +50,12 @@ failures=$found
 run bench_rtl_short_counts sequencer_tb failures -P sequencer_tb.START_CYCLES=10 \
   -P sequencer_tb.PRECHARGE_CYCLES=3 -P sequencer_tb.SETTLE_CYCLES=2 "${bench[@]}" rtl/sequencer.sv
 failures=$((failures + found))
-run bench_gates sequencer_tb failures -DGATE_LEVEL "${bench[@]}" "$work/sequencer_gates.v"
+run bench_gates sequencer_tb failures -DGATE_LEVEL "${bench[@]}" "$work/sequencer.v"
 failures=$((failures + found))
 
 run reset_rtl sequencer_reset_tb reset_unknowns "${reset[@]}" rtl/sequencer.sv
 unknowns=$found
-run reset_gates sequencer_reset_tb reset_unknowns "${reset[@]}" "$work/sequencer_gates.v"
+run reset_gates sequencer_reset_tb reset_unknowns "${reset[@]}" "$work/sequencer.v"
 unknowns=$((unknowns + found))
 
 echo "failures = $failures"
