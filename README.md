@@ -169,10 +169,14 @@ make check    # the tests of the measurement, sizing and table code
 CORNER=ss_cold` runs one bench at one corner. `make sequencer` synthesises rtl/sequencer.sv
 with Yosys to sky130_fd_sc_hd cells (build/sequencer/sequencer.v) and writes it as the
 subcircuit `sequencer` with the kit's transistor-level cells (build/sequencer/sequencer.spice),
-which the wake, deepwake and supply benches include. `make layout` writes
-build/gds/vga_pair.gds, `make extract` its netlist, and `make layout-plot` redraws
-doc/vga_pair_layout.png. `make sizing` prints every block's device widths from its
-gm/ID targets and the widths that the netlists carry. `make crossings` runs the
+which the wake, deepwake and supply benches include. `make logic` runs the sequencer's
+testbenches and reset test, and `make flow` places, routes and times it with the stock
+OpenROAD flow in build/flow. `make model` compiles the Verilog-A model, and `make model-band`
+and `make model-mc` write its records. `make touchstone` writes one Touchstone file a state
+at tt into build/touchstone. `make layout` writes build/gds/vga_pair.gds, `make extract` its
+netlist, and `make layout-plot` redraws doc/vga_pair_layout.png. `make plots` redraws the
+datasheet's other plots from a signoff run. `make sizing` prints every block's device widths
+from its gm/ID targets and the widths that the netlists carry. `make crossings` runs the
 shortest bench of each block at crossed corners that CI does not run (benches/crossings.toml)
 and writes build/crossings/table.md.
 
@@ -180,7 +184,7 @@ The project needs the `signoff` command, which runs the benches at the corners a
 mismatch, checks the drawn VGA pair's DRC and LVS, holds each figure to the
 specification and prints a verdict as its last line. Only SIGNOFF PASS is signed off.
 What is not met or not built yet is listed in signoff/pending, which CI prints. The
-Python packages are in requirements.txt (NumPy, scikit-rf, pytest, gdstk).
+Python packages are in requirements.txt (NumPy, SciPy, scikit-rf, Matplotlib, pytest, gdstk).
 
 ## Benches
 
@@ -202,6 +206,8 @@ signoff/vga_pair.toml.
 | keepalive | AC in keep-alive, steps 0 and 4 of every quadrant, 2.4 to 2.5 GHz, reduced with scikit-rf | s11_max_db s22_max_db |
 | dac (signoff/vga_pair.toml) | AC of the VGA pair between a 50 ohm differential source and its interpolator loads, codes 0 to 15 of each VGA | inl_max_lsb |
 | model | command: admittance runs of every leaf block, the fit of the Verilog-A model, and the 32 states of the model and of the chain | phase_rms_delta_deg phase_rms_model_deg phase_rms_chain_deg state_phase_delta_max_deg state_gain_delta_max_db |
+| logic | command, once: the sequencer's self-checking testbench against its reference model (RTL, RTL with short counts, gate level) and the reset test (RTL and gate level), in Icarus | failures reset_unknowns |
+| flow | command, once: the stock OpenROAD flow on sky130hd with a 20 ns clock, timed after routing at the slow and fast Liberty corners with a 5% derate | setup_slack_ns hold_slack_ns route_violations |
 
 ## Behavioural model
 
