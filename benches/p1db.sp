@@ -27,8 +27,7 @@ rload rf_out 0 50
 xdut rf_in rf_out quad1 quad0 wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 bias_en rf_en precharge vdd 0 goldphase
 
 .save v(rf_out) v(source)
-* KLU runs this transient in two thirds of the time of the default solver, with the same
-* figures to the printed digit (function at tt: 1.0235 deg with either)
+* KLU, as in the function bench, where it took two thirds of the default solver's time
 .options klu
 .tran 4p {first_step + steps*step_time} 0 8p
 
