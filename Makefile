@@ -131,6 +131,7 @@ RUN ?= signoff run in this tree
 
 plots:
 	$(PYTHON) -m goldphase.plots states $(SPEC) --run "$(RUN)"
+	$(PYTHON) -m goldphase.plots wake $(SPEC)/wake/tt --run "$(RUN)"
 	$(PYTHON) -m goldphase.plots sweeps $(TOUCHSTONE_RUN) --run "make touchstone (sparams bench at tt, fine=1)"
 
 clean:

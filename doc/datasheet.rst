@@ -138,11 +138,37 @@ table below. Edge 0 is the first edge that samples the new mode.
 The start wait runs whenever bias_en rises, so a request for active that
 arrives during the wait is held until at most two cycles of it remain. With
 the defaults (START_CYCLES = 64, PRECHARGE_CYCLES = 2, SETTLE_CYCLES = 1) ready
-rises 80 ns after the mode pin when waking from keep-alive, and 1.3 us after
-it when waking from deep sleep. After rst_n is released, the first two edges
-that reach the sequencer only release its reset.
+rises 60 to 80 ns after the mode pin when waking from keep-alive, depending on
+where in the clock period the pin changes, and 1.3 us after it when waking
+from deep sleep. After rst_n is released, the first two edges that reach the
+sequencer only release its reset.
 
-WAKE_FIGURE
+The sequencer has 59 cells of sky130_fd_sc_hd after synthesis (15 of them
+flip-flops), and one sky130_fd_sc_hd__dlclkp_1 gates its clock. The gate
+closes once an edge has sampled deep sleep, so in deep sleep only the gate's
+own clock input toggles. The flow script (flow/run.sh) places and routes it
+with the stock OpenROAD flow on sky130hd with these constraints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+   * - clock period
+     - 20 ns
+   * - input delay on mode[1:0]
+     - 0.5 ns min, 4.0 ns max, from the clock at the clk pin
+   * - rst_n
+     - 10 ns max delay, no hold check (its release is synchronised)
+   * - corners
+     - ss_100C_1v60 and ff_n40C_1v95 Liberty, each with a 5% derate
+
+The kit has no Liberty at 1.98 V, so the fast corner is timed at 1.95 V.
+
+.. figure:: wake.png
+
+   Wake from keep-alive at tt: the output and the sequencer's pins, from the
+   wake bench with the gate-level sequencer on the chain's vdd. WAKE_RUN
 
 State map
 ---------
@@ -187,11 +213,31 @@ Rounding alone leaves 0.35 deg RMS phase error and 0.23 dB RMS gain error.
 Characteristics
 ---------------
 
-RESULTS_INTRO
+Every figure below comes from RESULTS_RUN. Least and worst are taken over the
+five corners and, for the mismatch rows, over the ten samples at each of tt and
+ss_cold. Typical is tt. The chain runs the drawn VGA pair from its
+capacitance-only extraction, with every other block as its transistor schematic
+(signoff names this mix schematic). The sequencer runs as its gate-level
+netlist with the kit's cells at transistor level in the wake, deepwake and
+supply benches. A row without a typical figure is judged at one corner only
+(sleep current at ff_hot). Rows marked stretch are printed and bind nothing.
 
 .. include:: datasheet_rows.rst
 
-PLOTS
+.. figure:: state_errors.png
+
+   Gain and phase error about the 32-state mean at 2.45 GHz, at each corner.
+   STATES_RUN
+
+.. figure:: sparams_tt.png
+
+   S21, S11 and S22 of every state at tt, from 0.5 to 5 GHz in 10 MHz steps,
+   from ``make touchstone`` (the sparams bench at tt with fine=1, extracted
+   VGA pair, other blocks schematic).
+
+.. figure:: vga_pair_layout.png
+
+   The drawn VGA pair (527 by 70 um), from ``make layout-plot``.
 
 Integration
 -----------
@@ -206,7 +252,14 @@ on sky130_fd_sc_hd cells at transistor level, on the chain's vdd. If you change
 START_CYCLES, keep the wait longer than the worst bias start-up (bias.startup_us)
 plus the settling of the bias filters.
 
-INTEGRATION_MORE
+Keep-alive current is reported, not bound: about 0.8 mA at tt and up to
+1.1 mA at ff_hot. Active power rises at ff_hot and 1.98 V, because the
+constant-gm currents rise with the corner (138 mW from a supply bench run at
+ff_hot outside CI), and no row bounds it there.
+
+``make touchstone`` writes build/touchstone/goldphase_state00.s2p to
+goldphase_state31.s2p, each the chain's S-parameters at tt from 0.5 to 5 GHz
+in 10 MHz steps, with the state's pins in its header.
 
 Model
 -----
@@ -294,4 +347,15 @@ transistor mismatch runs at tt and ss_cold.
 What was not run
 ----------------
 
-NOT_RUN
+These were not run, so no figure above covers them:
+
+- antenna and density rules on the drawn VGA pair, and wire resistance (the
+  extraction is capacitance only);
+- mismatch at the crossed corners, and the crossed corners for the wake,
+  deepwake and supply benches with the sequencer on vdd;
+- the sequencer's routed netlist in the analog benches (they run the
+  synthesised netlist, without the clock tree and hold buffers of the flow);
+- noise, which ngspice cannot give for the clocked parts in transient.
+
+The kit's standard-cell netlists carry no junction areas, so the sequencer's
+leakage and edge rates in the benches leave out its diffusion capacitance.
