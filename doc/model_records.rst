@@ -5,7 +5,7 @@ The Verilog-A model carries the records that take too long for CI: the chain
 over 0.5 to 5 GHz in every state, and a Monte Carlo of the DAC. You make them
 with ``make model-band`` and ``make model-mc``, and each writes its tables to
 build/model/records. The figures below come from both targets run on commit
-135636d of this branch on 2026-12-20. Each names what it ran, and a record
+135636d on 2026-12-20. Each names what it ran, and a record
 that missed is kept with the cause.
 
 Full band
