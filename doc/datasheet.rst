@@ -168,7 +168,7 @@ The kit has no Liberty at 1.98 V, so the fast corner is timed at 1.95 V.
 .. figure:: wake.png
 
    Wake from keep-alive at tt: the output and the sequencer's pins, from the
-   wake bench with the gate-level sequencer on the chain's vdd. WAKE_RUN
+   wake bench with the gate-level sequencer on the chain's vdd. From the signoff run of .ci/run in a clean clone of commit 8f49203 on 2026-12-20.
 
 State map
 ---------
@@ -213,7 +213,7 @@ Rounding alone leaves 0.35 deg RMS phase error and 0.23 dB RMS gain error.
 Characteristics
 ---------------
 
-Every figure below comes from RESULTS_RUN. Least and worst are taken over the
+Every figure below comes from the signoff run of .ci/run in a clean clone of commit 8f49203 on 2026-12-20. Least and worst are taken over the
 five corners and, for the mismatch rows, over the ten samples at each of tt and
 ss_cold. Typical is tt. The chain runs the drawn VGA pair from its
 capacitance-only extraction, with every other block as its transistor schematic
@@ -227,7 +227,7 @@ supply benches. A row without a typical figure is judged at one corner only
 .. figure:: state_errors.png
 
    Gain and phase error about the 32-state mean at 2.45 GHz, at each corner.
-   STATES_RUN
+   From the sparams bench in the signoff run of .ci/run in a clean clone of commit 8f49203 on 2026-12-20.
 
 .. figure:: sparams_tt.png
 
@@ -336,7 +336,48 @@ the sparams bench takes it. The model bench prints these figures:
    * - state_gain_delta_max_db
      - largest gain difference of one state between model and chain, about the mean difference
 
-MODEL_TABLE
+These figures come from the model bench in the signoff run of .ci/run in a clean clone of commit 8f49203 on 2026-12-20. The chain's figure
+equals the sparams bench's at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - phase_rms_delta_deg
+     - phase_rms_model_deg
+     - phase_rms_chain_deg
+     - state_phase_delta_max_deg
+     - state_gain_delta_max_db
+   * - tt
+     - 0.012
+     - 0.969
+     - 0.981
+     - 0.093
+     - 0.021
+   * - ss_cold
+     - 0.00004
+     - 2.615
+     - 2.615
+     - 0.048
+     - 0.016
+   * - ss_hot
+     - 0.014
+     - 2.017
+     - 2.003
+     - 0.088
+     - 0.025
+   * - ff_cold
+     - 0.018
+     - 1.240
+     - 1.223
+     - 0.146
+     - 0.031
+   * - ff_hot
+     - 0.022
+     - 0.748
+     - 0.726
+     - 0.175
+     - 0.036
 
 The Monte Carlo and full-band records come from the model, outside CI, and are
 kept with their runs and failures in doc/model_records.rst. ``make model-band``

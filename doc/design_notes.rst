@@ -297,6 +297,19 @@ Cost of the kit cells
    KLU cut the matrix factor and solve time by about four and a run by
    about 40%, so the three benches use it.
 
+CI over its 30 minute aim with the sequencer on vdd
+   With the gate-level sequencer in the wake, deepwake and supply benches,
+   .ci/run took 2061 s on 8 cores (commit 8f49203), against 1782 s before
+   and the 30 minute aim. The kit cells take the circuit from about 2300 to
+   6100 equations, each of those runs takes 7 to 11 minutes a corner under
+   full load, and deepwake starts last because its row is the project's
+   own. KLU took about a quarter off the function transient (472 s at tt
+   in this CI run against 644 s in the one before, the same figure), and
+   the P1dB bench uses it too. Not yet
+   fixed: the supply bench already starts from deep sleep through the same
+   start wait, so deepwake can become its first phase, which saves one
+   start wait a corner. This stands in signoff/pending.
+
 Kit and tools
 -------------
 

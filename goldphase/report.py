@@ -70,6 +70,9 @@ def document(tables, run, crossings=None):
         "every other block as its transistor schematic, and signoff names that mix schematic.",
         "In the vga_pair configuration, layout is that same extraction. Mismatch rows give the",
         "worst of their samples at the corner. An empty cell was not run at that corner.",
+        "The model rows compare the Verilog-A model with the chain at the same corner. The logic",
+        "rows judge the sequencer's RTL and gate-level netlist in Icarus and its routed block in",
+        "OpenROAD, which signoff names configured.",
     ]
     for title, rows in tables:
         lines += ["", *section(title, rows)]

@@ -76,11 +76,15 @@ capacitance with signoff's own extraction, and every chain bench simulates it.
 ## Results at typical
 
 These figures come from the `signoff run` of each configuration that `.ci/run` made in a
-clean clone of commit 6d02cb0 on 2026-12-20, at tt (1.8 V, 27 C). Every chain figure
+clean clone of commit 8f49203 on 2026-12-20, at tt (1.8 V, 27 C). Every chain figure
 simulates the drawn VGA pair from its capacitance-only extraction, with every other block
-as its transistor schematic. The hybrids row is the passives alone. The limits are the
-specification's, and the rows marked own are the project's. Figures at every corner and at
-crossed corners are in doc/results.md.
+as its transistor schematic. The wake, deepwake and supply benches run the sequencer as its
+Yosys netlist of sky130_fd_sc_hd cells at transistor level, on the chain's vdd and from a
+50 MHz clock. The model rows compare the Verilog-A model with that chain at the same
+corner. The hybrids row is the passives alone. The limits are the specification's, and the
+rows marked own are the project's. Figures at every corner and at crossed corners are in
+doc/results.md, and the datasheet (doc/datasheet.rst) gives each row's least, typical and
+worst figure from the same run.
 
 | row | figure | limit | tt (worst corner) |
 |---|---|---|---|
@@ -93,66 +97,47 @@ crossed corners are in doc/results.md.
 | RMS phase error, worst of 10 mismatch samples | sparams.phase_rms_deg | 5 deg max | 1.72 deg (3.40 deg at ss_cold) |
 | RMS gain error, worst of 10 mismatch samples | sparams.gain_rms_db | 1.5 dB max | 0.33 dB (0.67 dB at ss_cold) |
 | RMS phase error in the time domain (function_typical, function) | function.phase_rms_deg | 5 deg max | 1.02 deg (2.80 deg at ss_cold) |
-| wake from keep-alive, from the mode pin | wake.wake_ns | 100 ns max | 43.7 ns (48.1 ns at ss_cold) |
+| wake from keep-alive, from the mode pin | wake.wake_ns | 100 ns max | 42.6 ns (46.5 ns at ss_cold) |
 | active power | supply.active_mw | 115 mW max | 83.9 mW |
-| keep-alive current (reported) | supply.keepalive_ma | none | 0.79 mA |
-| deep-sleep current (row at ff_hot only) | supply.sleep_ua | 10 uA max | 1.13 uA at ff_hot, without the sequencer |
+| keep-alive current (reported) | supply.keepalive_ma | none | 0.80 mA (1.13 mA at ff_hot) |
+| deep-sleep current, clock running and gated (row at ff_hot only) | supply.sleep_ua | 10 uA max | 1.56 uA at ff_hot |
 | bias start-up, worst of three starts | bias.startup_us | 5 us max | 0.18 us (0.29 us at ss_cold) |
-| bias-node error 1 us after deep sleep (stretch) | bias.deep_wake_error_pct | 1 % max | 8e-10 % |
+| bias-node error 1 us after deep sleep (stretch) | bias.deep_wake_error_pct | 1 % max | 8e-10 % (1.6e-5 % at ss_cold) |
 | output P1dB, maximum-gain state (stretch) | p1db.out_p1db_dbm | -6 dBm min | -4.66 dBm |
-| model against transistors | model.phase_rms_delta_deg | 1.5 deg max | 0.012 deg (0.022 deg at ff_hot), from signoff sim outside CI |
-| RMS phase error of the model (own) | model.phase_rms_model_deg | 5 deg max | 0.97 deg (2.61 deg at ss_cold), from signoff sim outside CI |
-| sequencer bench, reset test, slack and routing | logic.*, flow.* | see the lock | not built |
+| model against transistors, RMS phase error | model.phase_rms_delta_deg | 1.5 deg max | 0.012 deg (0.022 deg at ff_hot) |
+| sequencer testbench against its reference model | logic.failures | 0 max | 0 |
+| sequencer outputs unknown after reset | logic.reset_unknowns | 0 max | 0 |
+| routed sequencer, worst setup slack, slow and fast with 5% derate | flow.setup_slack_ns | 0 ns min | 9.98 ns |
+| routed sequencer, worst hold slack, slow and fast with 5% derate | flow.hold_slack_ns | 0 ns min | 0.154 ns |
+| routed sequencer, detailed-routing violations | flow.route_violations | 0 max | 0 |
+| RMS phase error of the model (own) | model.phase_rms_model_deg | 5 deg max | 0.97 deg (2.61 deg at ss_cold) |
 | three hybrids alone, ideal chain (own) | hybrids.phase_rms_differential_deg | 1.8 deg max | 0.59 deg (1.65 deg at ff_cold) |
 | DC on passive RF nodes (own) | dcplan.rf_node_max_mv | 1 mV max | 2e-10 mV |
 | DC in terminations (own) | dcplan.termination_max_ua | 20 uA max | 4e-9 uA |
-| settling ahead of ready (own) | wake.ready_margin_ns | 0 ns min | 36.1 ns (31.7 ns at ss_cold) |
+| settling ahead of ready from keep-alive (own) | wake.ready_margin_ns | 0 ns min | 37.2 ns (34.2 ns at ss_cold) |
+| settling ahead of ready from deep sleep (own) | deepwake.ready_margin_ns | 0 ns min | 36.7 ns (33.1 ns at ss_cold) |
 | bias core loop gain (own) | bias_loop.loop_gain_max | 0.8 max | 0.53 (0.54 at ff_hot) |
 | S11 in keep-alive (own) | keepalive.s11_max_db | -10 dB max | -22.3 dB (-15.6 dB at ss_hot) |
 | S22 in keep-alive (own) | keepalive.s22_max_db | -10 dB max | -25.5 dB (-18.4 dB at ss_hot) |
 | DAC integral nonlinearity, vga_pair alone (own) | dac.inl_max_lsb | 0.5 LSB max | 0.036 LSB (0.056 at ff_hot, 0.077 in 10 mismatch samples) |
 
-The goldphase run ended SIGNOFF OPEN: every row that is built is met at all five corners
-and in mismatch at tt and ss_cold, and what is open is listed in signoff/pending (the
-model, the sequencer and its flow, the datasheet and two planted faults). The vga_pair run
-ended SIGNOFF PASS, with zero DRC errors in the KLayout deck and in Magic, an LVS match
-and its linearity rows met. Two planted faults are caught: the I and Q throws of the
-input SPDT swapped (phase_error_rms fails) and one unit of bit 2 of VGA A drawn on the
-bit 1 steering lines (LVS fails).
+Both runs ended SIGNOFF PASS. Every row is met at all five corners and in mismatch at tt
+and ss_cold. The vga_pair run has zero DRC errors in the KLayout deck and in Magic, an LVS
+match and its linearity rows met. The four planted faults are caught: the I and Q throws of
+the input SPDT swapped (phase_error_rms, 122 to 126 deg), the interpolators' series
+capacitors swapped between their Z0 and Z0/sqrt2 arms (model_phase_error_rms, 25 to
+49 deg), ready one edge early in the sequencer (logic_bench, 1679 failures), and one unit
+of bit 2 of VGA A drawn on the bit 1 steering lines (LVS fails).
 
-### Benches with the gate-level sequencer
+.ci/run took 2061 s on 8 cores, over the 30 minute aim, and signoff/pending says so. The
+three benches with the gate-level sequencer take 7 to 11 minutes a corner each on one
+thread, and deepwake starts last.
 
-The wake, deepwake and supply benches now run the sequencer as its Yosys netlist of
-sky130_fd_sc_hd cells at transistor level, on the chain's VDD and from a 50 MHz clock. They
-were run one bench at one corner with `signoff sim` on the commit that brought them in, not
-yet in a CI run. The CPU column is one thread on this 8-core machine while other work shared it.
-
-| row | figure | limit | corner | figure | CPU |
-|---|---|---|---|---|---|
-| wake from keep-alive, from the mode pin | wake.wake_ns | 100 ns max | tt | 42.55 ns | 434 s |
-| | | | ss_cold | 46.53 ns | 484 s |
-| settling ahead of ready (own) | wake.ready_margin_ns | 0 ns min | tt | 37.20 ns | same run |
-| | | | ss_cold | 34.21 ns | same run |
-| settling ahead of ready after deep sleep (own) | deepwake.ready_margin_ns | 0 ns min | tt | 36.71 ns | 445 s |
-| | | | ss_cold | 33.10 ns | 449 s |
-| | | | ff_hot | 40.65 ns | 467 s |
-| active power | supply.active_mw | 115 mW max | tt | 83.93 mW | 417 s |
-| keep-alive current (reported) | supply.keepalive_ma | none | tt | 0.804 mA | same run |
-| | | | ff_hot | 1.129 mA | 485 s |
-| deep-sleep current, clock running and gated | supply.sleep_ua | 10 uA max at ff_hot | ff_hot | 1.563 uA | same run |
-| | | | tt | 0.384 uA | the tt run |
-
-The wake figures sit 1.1 ns (tt) and 1.5 ns (ss_cold) below those of the bench without the
-sequencer, where rf_en came from a source. From the mode pin to rf_en the sequencer takes
-19.8 ns at tt, as the source did, and 20.8 ns at ss_cold, where its gated clock and
-clock-to-output delay add 1.0 ns. The rest is the final value. To hold the run near 7 minutes
-the final window is 90 to 110 ns after the mode change instead of 180 to 200 ns, and the
-gain still falls slowly after it. Moving that window by 10 ns moves wake_ns by 0.4 to 0.6 ns
-at tt and by 0.6 to 0.9 ns at ss_cold, so the figures here read about 1 ns (tt) and 2.5 ns
-(ss_cold) short of a final value taken later. The mode pin also changes 0.70 ns (tt) and
-0.59 ns (ss_cold) after the clock edge at the clk pin, not 0.5 ns. The ready edge itself
-comes 79.8 ns (tt) and 80.7 ns (ss_cold) after the mode pin. The deep-sleep current is
-0.44 uA above that of the bench without the sequencer at ff_hot.
+The wake bench takes its final value 90 to 110 ns after the mode change, to keep the run
+short, and the gain still falls slowly after it. Moving that window by 10 ns moved wake_ns
+by 0.4 to 0.9 ns in runs at tt and ss_cold, so the wake and ready-margin figures read about
+1 ns (tt) and 2.5 ns (ss_cold) short of a final value taken 180 to 200 ns after the mode
+change, as the bench without the sequencer took it (43.7 and 48.1 ns there).
 
 ## Set-up
 
