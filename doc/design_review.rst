@@ -48,11 +48,12 @@ Plan findings
      - medium
      - The model solves the network from same-corner block S-matrices with
        the real terminations.
-     - ``model.phase_rms_delta_deg`` at ff_cold and ss_hot, from
-       ``signoff sim`` of the model bench outside CI: 0.018 deg at ff_cold
-       and 0.014 deg at ss_hot (0.012 deg at tt), against the 1.5 deg
-       limit. The model takes every block's admittance with its own
-       terminations at the corner and solves the parent's network.
+     - ``model.phase_rms_delta_deg`` at every corner. In the signoff run of .ci/run on commit 8f49203:
+       0.018 deg at ff_cold and 0.014 deg at ss_hot (0.022 deg worst, at
+       ff_hot), against the 1.5 deg limit. The largest difference of one
+       state was 0.17 deg and 0.036 dB. The model takes every block's
+       admittance with its own terminations at the corner and solves the
+       parent's network.
    * - 4
      - An ungated 50 MHz clock into the sequencer draws 13 to 19 uA at
        ff_hot in deep sleep, over the 10 uA limit.
@@ -60,9 +61,9 @@ Plan findings
      - One sky130_fd_sc_hd__dlclkp clock gate, enabled unless the mode is
        deep sleep and the sequencer is already asleep.
      - ``supply.sleep_ua`` at ff_hot with the gate-level sequencer on VDD.
-       Bench ``supply`` run alone with ``signoff sim`` at ff_hot, the clock
-       running and the gate closed: 1.56 uA (0.38 uA at tt), against
-       1.13 uA in the CI run of commit 6d02cb0 without the sequencer.
+       In the signoff run of .ci/run on commit 8f49203, the clock running and the gate closed:
+       1.56 uA at ff_hot (0.38 uA at tt), against 1.13 uA in the CI run of
+       commit 6d02cb0 without the sequencer.
    * - 5
      - A start-up that reacts only to a supply ramp, or that disarms when
        bias_en falls mid-start, passes a start-up row measured on a supply
@@ -78,7 +79,7 @@ Plan findings
      - high
      - ``wake_ns`` is timed from the mode pin, changed 0.5 ns after a clock
        edge, with rf_en and precharge one clock period later.
-     - Bench ``wake`` at every corner. In the signoff run of .ci/run on commit 6d02cb0: 39.3 to 48.1 ns from the mode pin, worst at ss_cold. With the gate-level sequencer driving rf_en and precharge, run alone with ``signoff sim``: 42.6 ns at tt and 46.5 ns at ss_cold.
+     - Bench ``wake`` at every corner. In the signoff run of .ci/run on commit 6d02cb0: 39.3 to 48.1 ns from the mode pin, worst at ss_cold. In the signoff run of .ci/run on commit 8f49203, with the gate-level sequencer driving rf_en and precharge: 38.6 to 46.5 ns, worst at ss_cold (the final value is now taken 90 to 110 ns after the mode change, which reads about 1 to 2.5 ns short, see the README).
    * - 7
      - A chain stuck in its zero-current state settles at once onto a dead
        final value and passes the wake and power rows.
@@ -198,17 +199,21 @@ kept here with its status in this tree.
      - A keep-alive request that lands while the bias core is still
        starting after deep sleep would raise ready on a core that has not
        started.
-     - Not built yet: the sequencer does not exist.
-     - The sequencer must run its start count whenever bias_en rises, in
-       any mode, and hold the keep-alive to active sequence until that
-       count ends. Its logic bench must hold both sequences. Listed in
-       signoff/pending under ``sequencer``.
+     - Handled. In the signoff run of .ci/run on commit 8f49203: logic.failures 0. The
+       testbench holds both sequences (a keep-alive request during a
+       deep-sleep start, and a deep-sleep start into active interrupted by
+       keep-alive and resumed) against its reference model, on the RTL, on
+       the RTL with short counts and on the gate-level netlist. The planted
+       fault with ready one edge early gave 1679 failures.
+     - The sequencer runs its start count whenever bias_en rises, in any
+       mode, and holds the keep-alive to active sequence until at most
+       PRECHARGE_CYCLES of it remain. Row ``logic_bench``.
    * - 2
      - Ready comes from a cycle count, so a chain that settles after ready
        still passes the wake and start-up rows.
-     - Handled. Both benches run the gate-level sequencer; deepwake run
-       alone with ``signoff sim``: 36.7 ns at tt, 33.1 ns at ss_cold and
-       40.6 ns at ff_hot.
+     - Handled. Both benches run the gate-level sequencer. In the signoff run of .ci/run on commit 8f49203:
+       ``wake.ready_margin_ns`` 34.2 ns worst and
+       ``deepwake.ready_margin_ns`` 33.1 ns worst, both at ss_cold.
      - The wake bench prints ``ready_margin_ns``, the time from settling
        to the sequencer's own ready edge, held by the row
        ``wake_ready_margin`` at every corner. Bench ``deepwake`` wakes from
@@ -220,13 +225,15 @@ kept here with its status in this tree.
      - With no minimum input delay on the mode pins, the clock tree can let
        the same edge capture a new mode, so the wake bench reads a clock
        period short.
-     - Wake bench part handled; the flow is not built yet. A first wake
+     - Handled. In the signoff run of .ci/run on commit 8f49203: the flow's hold slack is 0.154 ns worst over
+       every path at both corners. A first wake
        run at ss_cold, whose mode pin changed only 0.1 ns after the clock
        edge, was refused because the same edge captured it.
-     - The flow must set a minimum input delay of 0.5 ns or less on the
-       mode pins (listed in signoff/pending under ``sequencer``). The wake
-       bench prints no figure when rf_en rises before the clock edge after
-       the mode change, tested on a drawn case in tests/test_sequence.py.
+     - The flow sets a minimum input delay of 0.5 ns on the mode pins, row
+       ``logic_hold_slack``. The wake bench prints no figure when rf_en
+       rises before the clock edge after the mode change, tested on a
+       drawn case in tests/test_sequence.py. The analog benches run the
+       synthesised netlist without the flow's clock tree and hold buffers.
 
 Review of the model and the sequencer
 -------------------------------------
@@ -251,7 +258,11 @@ runs its start wait on every rise of bias_en. The reviewer found these cases.
        would rise 80 ns after bias_en instead of at edge 65.
      - high
      - The counter is as wide as START_CYCLES + 1 needs (7 bits at 64).
-     - RESULT_16
+     - In the signoff run of .ci/run on commit 8f49203: logic.failures 0. The testbench checks at every bias_en
+       rise that ready comes no earlier than edge START_CYCLES +
+       SETTLE_CYCLES, and ``deepwake`` refuses a run in which rf_en and
+       ready do not come 62 and 65 edges after bias_en (33.1 ns margin at
+       ss_cold).
    * - 17
      - The plan did not say when the asleep flag clears. If it stayed set
        while active, a change to deep sleep would close the clock gate
@@ -259,7 +270,10 @@ runs its start wait on every rise of bias_en. The reviewer found these cases.
      - medium
      - The gate's enable is (mode != 00) or bias_en, so it closes only
        after an edge has sampled deep sleep and cleared bias_en.
-     - RESULT_17
+     - In the signoff run of .ci/run on commit 8f49203: logic.failures 0 with every mode change swept from every
+       state, and ``supply.sleep_ua`` 1.56 uA at ff_hot with the clock
+       running, the bench printing no figure unless bias_en fell and the
+       gated clock stayed low in deep sleep.
    * - 18
      - Leaving active part-way through its sequence was not defined, and a
        start wait's precharge and an active request could meet at the same
@@ -268,14 +282,19 @@ runs its start wait on every rise of bias_en. The reviewer found these cases.
      - An edge that samples keep-alive clears rf_en, ready, the active
        counter and the active share of precharge. precharge is the OR of
        the wait's pulse and the active sequence's pulse.
-     - RESULT_18
+     - In the signoff run of .ci/run on commit 8f49203: logic.failures 0, with every mode change tried at each
+       step of the active sequence and at eleven points of the start
+       wait.
    * - 19
      - rst_n released near a clock edge can leave some registers in reset
        and others out of it, so the wait starts from an arbitrary count.
      - medium
      - rst_n is released through two flip-flops on the gated clock
        (asserted at once, released on an edge).
-     - RESULT_19
+     - In the signoff run of .ci/run on commit 8f49203: logic.reset_unknowns 0 on the RTL and the gate-level
+       netlist, and logic.failures 0 with rst_n asserted at six points and
+       at random in 4000 cycles. The flow bounds rst_n by a 10 ns maximum
+       delay with no hold check, because its release is synchronised.
    * - 20
      - model_agreement compares two RMS figures, so a model whose
        per-state errors are wrong can still agree (the two VGA paths
@@ -283,7 +302,11 @@ runs its start wait on every rise of bias_en. The reviewer found these cases.
      - medium
      - The model bench also prints the largest per-state phase and gain
        difference between model and chain.
-     - RESULT_20
+     - In the signoff run of .ci/run on commit 8f49203: state_phase_delta_max_deg 0.17 deg and
+       state_gain_delta_max_db 0.036 dB worst (ff_hot). A test in
+       tests/test_model.py swaps the two VGA paths of a model and finds the
+       RMS delta under 0.2 deg while one state differs by more than 5
+       deg.
    * - 21
      - One transconductance per DAC bit cannot carry a common-mode path,
        and port admittances taken one port at a time halve the gate
@@ -291,7 +314,11 @@ runs its start wait on every rise of bias_en. The reviewer found these cases.
      - medium
      - Full 2x2 input and output admittances and a 2x2 transconductance
        for each bit.
-     - RESULT_21
+     - The vga_pair module has a 3 by 3 input admittance (in_p, in_n and
+       gate_bias, because the tuning coils return to gate_bias), 2 by 2
+       output admittances and a 2 by 2 transconductance for each bit.
+       In the signoff run of .ci/run on commit 8f49203: the VGA pair's narrow-band fit residual is 0.023 at most (ss_cold), and
+       model_agreement 0.022 deg worst.
    * - 22
      - High-pass hybrids with lossless inductors read about 1.3 dB high,
        fit quality was not reported, and one test size cannot separate a
@@ -300,4 +327,9 @@ runs its start wait on every rise of bias_en. The reviewer found these cases.
      - Loss resistance on every inductor, fit residuals reported and
        bounded in tests, two test sizes of each kit passive, and the
        full-band record compared with the chain at a few frequencies.
-     - RESULT_22
+     - Every coil module has its loss resistance, the model bench fails on
+       a narrow-band residual over 0.05 or a wide-band one over 0.2, and
+       res_generic_po and cap_mim_m3_1 run at two sizes each.
+       ``make model-band`` on commit 135636d compared model and chain every
+       0.5 GHz: within 0.3 deg RMS from 1 to 5 GHz, and 6.7 deg apart at
+       0.5 GHz, where the chain is 95 dB down (doc/model_records.rst).
