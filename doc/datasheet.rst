@@ -254,8 +254,8 @@ plus the settling of the bias filters.
 
 Keep-alive current is reported, not bound: about 0.8 mA at tt and up to
 1.1 mA at ff_hot. Active power rises at ff_hot and 1.98 V, because the
-constant-gm currents rise with the corner (138 mW from a supply bench run at
-ff_hot outside CI), and no row bounds it there.
+constant-gm currents rise with the corner (137.9 mW printed by the supply
+bench at ff_hot in the same CI run), and no row bounds it there.
 
 ``make touchstone`` writes build/touchstone/goldphase_state00.s2p to
 goldphase_state31.s2p, each the chain's S-parameters at tt from 0.5 to 5 GHz
