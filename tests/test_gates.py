@@ -21,6 +21,23 @@ def convert(name, kit):
     return gates.to_spice(gates.read_verilog(CASES / name), kit)
 
 
+def damaged(folder, old, new):
+    """small.v with one slip written into it, as a file of its own."""
+    text = (CASES / "small.v").read_text()
+    assert text.count(old) == 1
+    path = folder / "damaged.v"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def garbled(folder):
+    # cut the netlist short inside an instance, with a stray pin after it
+    text = (CASES / "small.v").read_text()
+    path = folder / "garbled.v"
+    path.write_text(text[:text.index("    .B(sel[0]),")] + "    .B(sel[0]) .C(\n")
+    return path
+
+
 def test_known_netlist(kit):
     text = convert("small.v", kit)
     start = text.index(".subckt pair")
@@ -45,19 +62,21 @@ def test_cell_inputs_come_from_the_kit(kit):
     assert kit["sky130_fd_sc_hd__conb_1"].inputs == set()
 
 
-def test_cell_missing_from_the_kit_fails(kit):
+def test_cell_missing_from_the_kit_fails(kit, tmp_path):
+    path = damaged(tmp_path, "sky130_fd_sc_hd__inv_1 _2_", "sky130_fd_sc_hd__nokit_1 _2_")
     with pytest.raises(NetlistError, match="nokit_1 is not in the kit"):
-        convert("missing_cell.v", kit)
+        gates.to_spice(gates.read_verilog(path), kit)
 
 
-def test_garbled_netlist_fails(kit):
+def test_garbled_netlist_fails(kit, tmp_path):
     with pytest.raises(NetlistError):
-        convert("garbled.v", kit)
+        gates.to_spice(gates.read_verilog(garbled(tmp_path)), kit)
 
 
-def test_constant_without_tie_cell_fails(kit):
+def test_constant_without_tie_cell_fails(kit, tmp_path):
+    path = damaged(tmp_path, ".D(\\tie ),", ".D(1'b1),")
     with pytest.raises(NetlistError, match="constant 1'b1"):
-        convert("constant.v", kit)
+        gates.to_spice(gates.read_verilog(path), kit)
 
 
 def test_open_input_fails(kit):
@@ -77,7 +96,7 @@ def test_undriven_net_fails(kit):
 
 def test_command_fails_on_a_garbled_netlist(tmp_path):
     out = tmp_path / "garbled.spice"
-    done = subprocess.run([sys.executable, "-m", "goldphase.gates", str(CASES / "garbled.v"), str(out)],
+    done = subprocess.run([sys.executable, "-m", "goldphase.gates", str(garbled(tmp_path)), str(out)],
                           capture_output=True, text=True, cwd=Path(__file__).parents[1])
     print(done.stdout, done.stderr)
     assert done.returncode != 0
