@@ -35,7 +35,7 @@ sizing: gmid
 	$(PYTHON) -m goldphase.sizing
 
 # Synthesise the sequencer to kit cells and write it as a transistor-level subcircuit
-sequencer: build/sequencer/sequencer.spice
+sequencer: build/sequencer/sequencer.spice build/sequencer/keepalive.ic
 
 build/sequencer/sequencer.v: rtl/sequencer.sv rtl/synth.tcl
 	mkdir -p build/sequencer
@@ -44,6 +44,10 @@ build/sequencer/sequencer.v: rtl/sequencer.sv rtl/synth.tcl
 build/sequencer/sequencer.spice: build/sequencer/sequencer.v goldphase/gates.py
 	$(PYTHON) -m goldphase.gates build/sequencer/sequencer.v $@
 	grep -q '^.subckt sequencer clk rst_n mode1 mode0 bias_en rf_en precharge ready vdd vss$$' $@
+
+# The flip-flop states that start the wake bench in keep-alive
+build/sequencer/keepalive.ic: build/sequencer/sequencer.spice goldphase/seqstate.py
+	$(PYTHON) -m goldphase.seqstate build/sequencer/sequencer.spice $@
 
 # Run one bench at one corner, for example make bench BENCH=wake CORNER=ss_cold
 bench: deps gmid layout extract model sequencer

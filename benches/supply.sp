@@ -7,7 +7,10 @@ goldphase supply current in each mode through the sequencer
 * The sequencer leaves reset in deep sleep and active is asked for from the start. bias_en rises
 * on edge 2, rf_en on edge 64 and ready on edge 67. Keep-alive is asked for 0.5 ns after edge 80
 * and deep sleep 0.5 ns after edge 96. Each current is averaged over whole clock periods once its
-* mode has settled, deep sleep with the clock still running and the clock gate closed.
+* mode has settled, deep sleep with the clock still running and the clock gate closed. The post
+* checks that the gate-level start gives the counts of the shipped parameters, which the deepwake
+* bench's sources follow.
+.param start_cycles=64 precharge_cycles=2 settle_cycles=1
 .param period=20n first_edge=5n edge=150p clock_edge=0.3n
 .param reset_off=2n
 .param to_keepalive={first_edge + 80*period + 0.65n}
@@ -15,6 +18,8 @@ goldphase supply current in each mode through the sequencer
 .param stop={first_edge + 128*period}
 .csparam vdd={vdd}
 .csparam stop={stop}
+.csparam rf_edges={start_cycles - precharge_cycles}
+.csparam ready_edges={start_cycles + settle_cycles}
 
 vsupply vdd 0 {vdd}
 
@@ -46,15 +51,23 @@ rload rf_out 0 50
 
 xdut rf_in rf_out quad1 quad0 wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 bias_en rf_en precharge vdd 0 goldphase
 
-.save i(vsupply) v(rf_en) v(bias_en) v(xsequencer.gated_clk)
+.save i(vsupply) v(clk) v(bias_en) v(rf_en) v(ready) v(xsequencer.gated_clk)
 
 * Use KLU, and a truncation tolerance of 2 because the gate-level start count slipped with
 * the default of 7 at 1 ns steps.
 .options klu trtol=2
 
 .control
+set wr_singlescale
+set wr_vecnames
 tran 5p $&stop 0 2n
 echo "supply bench: transient done"
+
+* the start from deep sleep, for python3 -m goldphase.post supply
+wrdata supply.dat v(clk) v(bias_en) v(rf_en) v(ready)
+echo "vdd $&vdd" > schedule.txt
+echo "rf_edges $&rf_edges" >> schedule.txt
+echo "ready_edges $&ready_edges" >> schedule.txt
 
 * whole clock periods, each after its mode has settled
 meas tran supply_active avg i(vsupply) from=1445n to=1605n

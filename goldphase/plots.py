@@ -81,7 +81,7 @@ def sweeps(folder, run, target):
     plt.close(figure)
 
 
-WAKE_VECTORS = ("v(rf_out)", "v(source)", "v(clk)", "v(mode1)", "v(rf_en)", "v(ready)")
+WAKE_VECTORS = ("v(rf_out)", "v(source)", "v(clk)", "v(mode1)", "v(bias_en)", "v(rf_en)", "v(ready)")
 
 
 def wake(folder, run, target):

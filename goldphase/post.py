@@ -51,13 +51,16 @@ def function(folder):
     }
 
 
-WAKE_COLUMNS = ("v(rf_out)", "v(source)", "v(clk)", "v(mode1)", "v(rf_en)", "v(ready)")
+WAKE_COLUMNS = ("v(rf_out)", "v(source)", "v(clk)", "v(mode1)", "v(bias_en)", "v(rf_en)", "v(ready)")
 DEEP_WAKE_COLUMNS = ("v(rf_out)", "v(source)", "v(clk)", "v(bias_en)", "v(rf_en)", "v(ready)")
 
 
 def wake(folder):
     vdd, final, ready_edges = need(schedule(folder), "vdd", "final_window", "ready_edges")
     time, waves = read(folder / "wake.dat", WAKE_COLUMNS)
+    # keep-alive holds the bias on, and so does the wake to active
+    if np.any(waves["v(bias_en)"] < vdd / 2):
+        raise WaveError("bias_en is low in the run, so the sequencer did not start in keep-alive")
     change, enable, ready = sequence.wake_events(time, waves["v(clk)"], waves["v(mode1)"], waves["v(rf_en)"],
                                                  waves["v(ready)"], vdd, int(ready_edges))
     settle = tone.settle_time(time, waves["v(rf_out)"], waves["v(source)"], change, final)
@@ -84,6 +87,25 @@ def deep_wake(folder):
     return {"ready_margin_ns": (ready - settled) * 1e9}
 
 
+SUPPLY_COLUMNS = ("v(clk)", "v(bias_en)", "v(rf_en)", "v(ready)")
+
+
+def supply(folder):
+    """Check that the gate-level start gives the shipped counts, which the deepwake sources follow.
+
+    The run gives no figure of its own here; a count that differs raises WaveError, and the
+    command's failure voids the supply run and every row that reads it.
+    """
+    values = schedule(folder)
+    vdd, rf_edges, ready_edges = need(values, "vdd", "rf_edges", "ready_edges")
+    time, waves = read(folder / "supply.dat", SUPPLY_COLUMNS)
+    start, enable, ready = sequence.deep_wake_events(time, waves["v(clk)"], waves["v(bias_en)"], waves["v(rf_en)"],
+                                                     waves["v(ready)"], vdd, int(rf_edges), int(ready_edges))
+    print(f"bias_en {start * 1e9:.2f} ns, rf_en {enable * 1e9:.2f} ns ({int(rf_edges)} clock edges after bias_en), "
+          f"ready {ready * 1e9:.2f} ns ({int(ready_edges)} clock edges after bias_en)", flush=True)
+    return {}
+
+
 def p1db(folder):
     first, step, count = need(schedule(folder), "first_step", "step_time", "steps")
     start_dbm, step_db = need(schedule(folder), "start_dbm", "step_db")
@@ -105,7 +127,7 @@ def p1db(folder):
     return {"out_p1db_dbm": tone.compression_point(inputs, outputs)}
 
 
-BENCHES = {"function": function, "wake": wake, "deepwake": deep_wake, "p1db": p1db}
+BENCHES = {"function": function, "wake": wake, "deepwake": deep_wake, "supply": supply, "p1db": p1db}
 
 
 def main():

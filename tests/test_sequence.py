@@ -1,5 +1,6 @@
 """Sequencer events and the wake figures on drawn runs with known answers."""
 
+import re
 import shutil
 from pathlib import Path
 
@@ -60,8 +61,20 @@ def test_late_mode_change_gives_no_figure(tmp_path):
 def test_wake_without_the_ready_column_fails(tmp_path):
     folder = copy("wake_next_edge", tmp_path)
     data = np.loadtxt(folder / "wake.dat", skiprows=1)[:, :-1]
-    np.savetxt(folder / "wake.dat", data, header="time v(rf_out) v(source) v(clk) v(mode1) v(rf_en)", comments="")
+    np.savetxt(folder / "wake.dat", data, header="time v(rf_out) v(source) v(clk) v(mode1) v(bias_en) v(rf_en)",
+               comments="")
     with pytest.raises(WaveError, match="columns"):
+        post.wake(folder)
+
+
+def test_wake_outside_keep_alive_gives_no_figure(tmp_path):
+    folder = copy("wake_next_edge", tmp_path)
+    data = np.loadtxt(folder / "wake.dat", skiprows=1)
+    header = (folder / "wake.dat").read_text().split("\n", 1)[0]
+    # bias_en low for the first 10 ns: the sequencer started in deep sleep, not keep-alive
+    data[data[:, 0] < 10e-9, 5] = 0
+    np.savetxt(folder / "wake.dat", data, header=header, comments="")
+    with pytest.raises(WaveError, match="did not start in keep-alive"):
         post.wake(folder)
 
 
@@ -107,3 +120,40 @@ def test_deep_wake_without_schedule_fails(tmp_path):
     (folder / "schedule.txt").unlink()
     with pytest.raises(WaveError, match="no schedule"):
         post.deep_wake(folder)
+
+
+def test_benches_follow_the_shipped_counts():
+    """The deepwake sources and the supply post's counts use the RTL's default parameters."""
+    root = Path(__file__).parent.parent
+    rtl = (root / "rtl" / "sequencer.sv").read_text()
+    shipped = {name.lower(): int(value) for name, value in
+               re.findall(r"parameter int (START_CYCLES|PRECHARGE_CYCLES|SETTLE_CYCLES)\s*=\s*(\d+)", rtl)}
+    assert sorted(shipped) == ["precharge_cycles", "settle_cycles", "start_cycles"]
+    for deck in ("deepwake.sp", "supply.sp"):
+        lines = [line for line in (root / "benches" / deck).read_text().split("\n") if line.startswith(".param start_cycles")]
+        assert len(lines) == 1, deck
+        params = {name: int(value) for name, value in re.findall(r"(\w+)=(\d+)", lines[0])}
+        assert params == shipped, deck
+
+
+def test_supply_start_counts():
+    assert post.supply(CASES / "supply") == {}
+
+
+@pytest.mark.parametrize("line, message", [
+    ("rf_edges 6", "rf_en rises 6 clock edges after bias_en, not 7"),
+    ("ready_edges 9", "ready rises 9 clock edges after bias_en, not 8"),
+])
+def test_supply_start_counts_are_checked(tmp_path, line, message):
+    folder = copy("supply", tmp_path)
+    wrong = line.split()[0] + (" 7" if line.startswith("rf") else " 8")
+    (folder / "schedule.txt").write_text((folder / "schedule.txt").read_text().replace(line, wrong))
+    with pytest.raises(WaveError, match=message):
+        post.supply(folder)
+
+
+def test_supply_without_its_run_fails(tmp_path):
+    folder = copy("supply", tmp_path)
+    (folder / "supply.dat").unlink()
+    with pytest.raises(WaveError):
+        post.supply(folder)

@@ -7,6 +7,7 @@ rf_en. Usage: python3 make_cases.py (from this folder). The answers are in the t
 wake_next_edge   mode pin 0.5 ns after the edge at 20 ns, rf_en after the edge at 40 ns
 wake_same_edge   the same mode change, rf_en after the edge at 20 ns that comes before it
 deepwake         bias_en after the edge at 40 ns, rf_en 6 and ready 9 edges later
+supply           the logic pins of deepwake alone, as the supply bench writes them
 """
 
 from pathlib import Path
@@ -60,6 +61,7 @@ def wake(folder, enable):
         "v(source)": source(time, 0),
         "v(clk)": clock(time),
         "v(mode1)": ramp(time, change),
+        "v(bias_en)": np.full_like(time, VDD),
         "v(rf_en)": ramp(time, enable),
         "v(ready)": ramp(time, enable + 3 * PERIOD),
     }
@@ -84,7 +86,20 @@ def deep_wake(folder):
     write(folder, time, columns, schedule)
 
 
+def supply(folder):
+    start, stop = 40.6e-9, 280e-9
+    time = np.arange(0, stop, 0.1e-9)
+    columns = {
+        "v(clk)": clock(time),
+        "v(bias_en)": ramp(time, start),
+        "v(rf_en)": ramp(time, start + 6 * PERIOD),
+        "v(ready)": ramp(time, start + 9 * PERIOD),
+    }
+    write(folder, time, columns, {"vdd": VDD, "rf_edges": 6, "ready_edges": 9})
+
+
 if __name__ == "__main__":
     wake("wake_next_edge", 40.6e-9)
     wake("wake_same_edge", 20.9e-9)
     deep_wake("deepwake")
+    supply("supply")
