@@ -168,7 +168,7 @@ The kit has no Liberty at 1.98 V, so the fast corner is timed at 1.95 V.
 .. figure:: wake.png
 
    Wake from keep-alive at tt: the output and the sequencer's pins, from the
-   wake bench with the gate-level sequencer on the chain's vdd. From the signoff run of .ci/run in a clean clone of commit 8f49203 on 2026-12-20.
+   wake bench with the gate-level sequencer on the chain's vdd. From the signoff run of .ci/run in a clean clone of commit fdcd027 on 2026-12-21.
 
 State map
 ---------
@@ -213,13 +213,17 @@ Rounding alone leaves 0.35 deg RMS phase error and 0.23 dB RMS gain error.
 Characteristics
 ---------------
 
-Every figure below comes from the signoff run of .ci/run in a clean clone of commit 8f49203 on 2026-12-20. Least and worst are taken over the
+Every figure below comes from the signoff run of .ci/run in a clean clone of commit fdcd027 on 2026-12-21. Least and worst are taken over the
 five corners and, for the mismatch rows, over the ten samples at each of tt and
 ss_cold. Typical is tt. The chain runs the drawn VGA pair from its
 capacitance-only extraction, with every other block as its transistor schematic
 (signoff names this mix schematic). The sequencer runs as its gate-level
-netlist with the kit's cells at transistor level in the wake, deepwake and
-supply benches. A row without a typical figure is judged at one corner only
+netlist with the kit's cells at transistor level in the wake and supply
+benches; the wake bench starts it in keep-alive from initial conditions on
+its flip-flops, and the supply bench runs its start wait from deep sleep. The
+deepwake bench drives bias_en, precharge, rf_en and ready from sources on the
+clock edges that the shipped cycle counts give, which the supply bench checks
+on the gate-level netlist. A row without a typical figure is judged at one corner only
 (sleep current at ff_hot). Rows marked stretch are printed and bind nothing.
 
 .. include:: datasheet_rows.rst
@@ -227,7 +231,7 @@ supply benches. A row without a typical figure is judged at one corner only
 .. figure:: state_errors.png
 
    Gain and phase error about the 32-state mean at 2.45 GHz, at each corner.
-   From the sparams bench in the signoff run of .ci/run in a clean clone of commit 8f49203 on 2026-12-20.
+   From the sparams bench in the signoff run of .ci/run in a clean clone of commit fdcd027 on 2026-12-21.
 
 .. figure:: sparams_tt.png
 
@@ -336,7 +340,7 @@ the sparams bench takes it. The model bench prints these figures:
    * - state_gain_delta_max_db
      - largest gain difference of one state between model and chain, about the mean difference
 
-These figures come from the model bench in the signoff run of .ci/run in a clean clone of commit 8f49203 on 2026-12-20. The chain's figure
+These figures come from the model bench in the signoff run of .ci/run in a clean clone of commit fdcd027 on 2026-12-21. The chain's figure
 equals the sparams bench's at each corner.
 
 .. list-table::
@@ -393,7 +397,11 @@ These were not run, so no figure above covers them:
 - antenna and density rules on the drawn VGA pair, and wire resistance (the
   extraction is capacitance only);
 - mismatch at the crossed corners, and the crossed corners for the wake,
-  deepwake and supply benches with the sequencer on vdd;
+  deepwake and supply benches;
+- a wake to active soon after the start wait has ended: the wake bench starts
+  from a settled keep-alive, and the CI run of 8f49203, whose wake bench woke
+  ten cycles after the start wait, read the same figures at four corners and
+  0.1 ns shorter at ss_cold;
 - the sequencer's routed netlist in the analog benches (they run the
   synthesised netlist, without the clock tree and hold buffers of the flow);
 - noise, which ngspice cannot give for the clocked parts in transient.

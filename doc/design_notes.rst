@@ -237,9 +237,9 @@ Model deck without the kit header
 Sequencer in the benches
 ------------------------
 
-The wake, deepwake and supply benches run the gate-level sequencer
-(``make sequencer``) on the chain's VDD. These failures were met while
-they were brought up at tt.
+The wake and supply benches run the gate-level sequencer (``make
+sequencer``) on the chain's VDD, and so did deepwake until the CI time cut
+below. These failures were met while they were brought up at tt.
 
 Start count slipped at long steps
    The first wake run with the sequencer raised precharge on edge 70 of
@@ -300,15 +300,54 @@ Cost of the kit cells
 CI over its 30 minute aim with the sequencer on vdd
    With the gate-level sequencer in the wake, deepwake and supply benches,
    .ci/run took 2061 s on 8 cores (commit 8f49203), against 1782 s before
-   and the 30 minute aim. The kit cells take the circuit from about 2300 to
-   6100 equations, each of those runs takes 7 to 11 minutes a corner under
-   full load, and deepwake starts last because its row is the project's
-   own. KLU took about a quarter off the function transient (472 s at tt
-   in this CI run against 644 s in the one before, the same figure), and
-   the P1dB bench uses it too. Not yet
-   fixed: the supply bench already starts from deep sleep through the same
-   start wait, so deepwake can become its first phase, which saves one
-   start wait a corner. This stands in signoff/pending.
+   and the 30 minute aim. Each of those runs took 6 to 11 minutes a corner
+   under full load, and deepwake, whose row is the project's own, started
+   last. Three attempts:
+
+   1. KLU took about a quarter off the function transient (472 s at tt in
+      that CI run against 644 s in the one before, the same figure), and
+      the P1dB bench uses it too. Not enough on its own.
+   2. Folding deepwake into the supply bench, the cut first planned, was
+      costed and not built. Runs on one thread at tt, four side by side on
+      8 cores, with ngspice's rusage, showed where the time goes: the
+      supply deck stopped at 1245 ns took 182 s with the gate-level
+      sequencer and 34 s with its outputs from sources; the kit cells' subcircuit and parameter
+      expansion alone took 32 s against 5 s. The tone would have added
+      about 150 ns under the sequencer to the supply run, an estimated
+      240 s a corner under full load, on the run that already ended last.
+   3. Built (commit fdcd027): deepwake drives bias_en, precharge, rf_en
+      and ready from sources on the edges of the shipped counts, and the
+      supply bench's post fails its gate-level run unless the start gives
+      those counts; the wake bench starts the gate-level sequencer in
+      keep-alive from .ic lines on its flip-flops (goldphase/seqstate.py),
+      so only the supply bench runs the start wait; and the two
+      configurations run side by side. .ci/run took 1586 s: spec 1314 s
+      (1710 s before), wake 183 to 228 s a corner (431 to 632 s), deepwake
+      89 to 101 s (395 to 644 s). The margins moved by at most 0.1 ns
+      (deep sleep 33.05 against 33.10 ns at ss_cold).
+
+   vga_pair beside goldphase slowed the first sparams runs from about 40 s
+   to 80 s a corner, so running it side by side saved little. signoff
+   already runs each ngspice on one thread (OMP_NUM_THREADS=1 in a run's
+   environment). Still costly and not fixed: at ff_cold every operating
+   point of the chain falls back to dynamic gmin stepping (270 iterations
+   against about 29 at tt), which makes the sparams runs there about three
+   times as long (231 s against 75 to 83 s in this CI run, with its 128
+   operating points); nodesets on the bias core, or on the 114 node
+   voltages that the operating point printed, and rshunt did not avoid
+   it.
+
+Wake from a settled keep-alive
+   The wake bench's flip-flops start from .ic lines on each slave latch
+   node and its complement, with rst_n high and the clock low, so every
+   master latch and the clock gate follow their inputs at the operating
+   point, and the chain takes its keep-alive operating point. The post
+   refuses a run in which bias_en is ever low. At tt the wake read
+   42.55 ns, as ten cycles after the start wait did. A hand run of the
+   same deck with the extraction of the CI run of 8f49203, which holds the
+   same capacitors listed in another order (Magic's order changes from one
+   extraction to the next), read 41.73 ns, so the figure carries about
+   1 ns of numerical spread.
 
 Kit and tools
 -------------

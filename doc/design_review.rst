@@ -48,7 +48,7 @@ Plan findings
      - medium
      - The model solves the network from same-corner block S-matrices with
        the real terminations.
-     - ``model.phase_rms_delta_deg`` at every corner. In the signoff run of .ci/run on commit 8f49203:
+     - ``model.phase_rms_delta_deg`` at every corner. In the signoff run of .ci/run on commit fdcd027:
        0.018 deg at ff_cold and 0.014 deg at ss_hot (0.022 deg worst, at
        ff_hot), against the 1.5 deg limit. The largest difference of one
        state was 0.17 deg and 0.036 dB. The model takes every block's
@@ -61,7 +61,7 @@ Plan findings
      - One sky130_fd_sc_hd__dlclkp clock gate, enabled unless the mode is
        deep sleep and the sequencer is already asleep.
      - ``supply.sleep_ua`` at ff_hot with the gate-level sequencer on VDD.
-       In the signoff run of .ci/run on commit 8f49203, the clock running and the gate closed:
+       In the signoff run of .ci/run on commit fdcd027, the clock running and the gate closed:
        1.56 uA at ff_hot (0.38 uA at tt), against 1.13 uA in the CI run of
        commit 6d02cb0 without the sequencer.
    * - 5
@@ -79,7 +79,7 @@ Plan findings
      - high
      - ``wake_ns`` is timed from the mode pin, changed 0.5 ns after a clock
        edge, with rf_en and precharge one clock period later.
-     - Bench ``wake`` at every corner. In the signoff run of .ci/run on commit 6d02cb0: 39.3 to 48.1 ns from the mode pin, worst at ss_cold. In the signoff run of .ci/run on commit 8f49203, with the gate-level sequencer driving rf_en and precharge: 38.6 to 46.5 ns, worst at ss_cold (the final value is now taken 90 to 110 ns after the mode change, which reads about 1 to 2.5 ns short, see the README).
+     - Bench ``wake`` at every corner. In the signoff run of .ci/run on commit 6d02cb0: 39.3 to 48.1 ns from the mode pin, worst at ss_cold. In the signoff run of .ci/run on commit fdcd027, with the gate-level sequencer driving rf_en and precharge from its keep-alive state: 38.6 to 46.6 ns, worst at ss_cold (the final value is now taken 90 to 110 ns after the mode change, which reads about 1 to 2.5 ns short, see the README).
    * - 7
      - A chain stuck in its zero-current state settles at once onto a dead
        final value and passes the wake and power rows.
@@ -88,7 +88,7 @@ Plan findings
        floor (gain above -12 dB, bias core current within 30% of design)
        and prints no figure when it fails.
      - tests/test_tone.py and tests/test_wake_case.py, the latter on a
-       dead-chain wake waveform recorded in tests/cases. Both tests pass in make check. The dead-chain case is a wake run at tt with bias_en held low; its final gain is -144 dB and the measurement refuses it. It was recorded before the sequencer was on VDD, so its clock, mode pin, rf_en and ready columns are drawn. The nodeset run named in the plan was not made, because the start-up pulls the core out of a nodeset; the held-low bias_en stands in for it.
+       dead-chain wake waveform recorded in tests/cases. Both tests pass in make check. The dead-chain case is a wake run at tt with bias_en held low; its final gain is -144 dB and the measurement refuses it. It was recorded before the sequencer was on VDD, so its clock, mode pin, bias_en, rf_en and ready columns are drawn (bias_en high, as the sequencer holds it from keep-alive). The nodeset run named in the plan was not made, because the start-up pulls the core out of a nodeset; the held-low bias_en stands in for it.
    * - 8
      - After deep sleep, stage gate and filter nodes recharge through
        res_high_po. A 500 ns filter is still 25% off at 1 us, unseen by a
@@ -199,7 +199,7 @@ kept here with its status in this tree.
      - A keep-alive request that lands while the bias core is still
        starting after deep sleep would raise ready on a core that has not
        started.
-     - Handled. In the signoff run of .ci/run on commit 8f49203: logic.failures 0. The
+     - Handled. In the signoff run of .ci/run on commit fdcd027: logic.failures 0. The
        testbench holds both sequences (a keep-alive request during a
        deep-sleep start, and a deep-sleep start into active interrupted by
        keep-alive and resumed) against its reference model, on the RTL, on
@@ -211,21 +211,24 @@ kept here with its status in this tree.
    * - 2
      - Ready comes from a cycle count, so a chain that settles after ready
        still passes the wake and start-up rows.
-     - Handled. Both benches run the gate-level sequencer. In the signoff run of .ci/run on commit 8f49203:
-       ``wake.ready_margin_ns`` 34.2 ns worst and
-       ``deepwake.ready_margin_ns`` 33.1 ns worst, both at ss_cold.
-     - The wake bench prints ``ready_margin_ns``, the time from settling
-       to the sequencer's own ready edge, held by the row
-       ``wake_ready_margin`` at every corner. Bench ``deepwake`` wakes from
-       deep sleep with the shipped START_CYCLES and prints the same time,
+     - Handled. In the signoff run of .ci/run on commit fdcd027:
+       ``wake.ready_margin_ns`` 34.1 ns worst and
+       ``deepwake.ready_margin_ns`` 33.0 ns worst, both at ss_cold.
+     - The wake bench runs the gate-level sequencer and prints
+       ``ready_margin_ns``, the time from settling to the sequencer's own
+       ready edge, held by the row ``wake_ready_margin`` at every corner.
+       Bench ``deepwake`` wakes from deep sleep with the sequencer's
+       outputs from sources on the edges that the shipped START_CYCLES,
+       PRECHARGE_CYCLES and SETTLE_CYCLES give, and prints the same time,
        held by the row ``deep_wake_ready_margin`` at every corner. Both
        print no figure unless ready comes the shipped number of clock
-       edges after its start.
+       edges after its start, and the supply bench's run of the gate-level
+       sequencer fails unless its start gives those same counts.
    * - 3
      - With no minimum input delay on the mode pins, the clock tree can let
        the same edge capture a new mode, so the wake bench reads a clock
        period short.
-     - Handled. In the signoff run of .ci/run on commit 8f49203: the flow's hold slack is 0.154 ns worst over
+     - Handled. In the signoff run of .ci/run on commit fdcd027: the flow's hold slack is 0.154 ns worst over
        every path at both corners. A first wake
        run at ss_cold, whose mode pin changed only 0.1 ns after the clock
        edge, was refused because the same edge captured it.
@@ -258,10 +261,11 @@ runs its start wait on every rise of bias_en. The reviewer found these cases.
        would rise 80 ns after bias_en instead of at edge 65.
      - high
      - The counter is as wide as START_CYCLES + 1 needs (7 bits at 64).
-     - In the signoff run of .ci/run on commit 8f49203: logic.failures 0. The testbench checks at every bias_en
+     - In the signoff run of .ci/run on commit fdcd027: logic.failures 0. The testbench checks at every bias_en
        rise that ready comes no earlier than edge START_CYCLES +
-       SETTLE_CYCLES, and ``deepwake`` refuses a run in which rf_en and
-       ready do not come 62 and 65 edges after bias_en (33.1 ns margin at
+       SETTLE_CYCLES, and the supply bench refuses a gate-level run in which
+       rf_en and ready do not come 62 and 65 edges after bias_en, the
+       counts at which the deepwake sources switch (33.0 ns margin at
        ss_cold).
    * - 17
      - The plan did not say when the asleep flag clears. If it stayed set
@@ -270,7 +274,7 @@ runs its start wait on every rise of bias_en. The reviewer found these cases.
      - medium
      - The gate's enable is (mode != 00) or bias_en, so it closes only
        after an edge has sampled deep sleep and cleared bias_en.
-     - In the signoff run of .ci/run on commit 8f49203: logic.failures 0 with every mode change swept from every
+     - In the signoff run of .ci/run on commit fdcd027: logic.failures 0 with every mode change swept from every
        state, and ``supply.sleep_ua`` 1.56 uA at ff_hot with the clock
        running, the bench printing no figure unless bias_en fell and the
        gated clock stayed low in deep sleep.
@@ -282,7 +286,7 @@ runs its start wait on every rise of bias_en. The reviewer found these cases.
      - An edge that samples keep-alive clears rf_en, ready, the active
        counter and the active share of precharge. precharge is the OR of
        the wait's pulse and the active sequence's pulse.
-     - In the signoff run of .ci/run on commit 8f49203: logic.failures 0, with every mode change tried at each
+     - In the signoff run of .ci/run on commit fdcd027: logic.failures 0, with every mode change tried at each
        step of the active sequence and at eleven points of the start
        wait.
    * - 19
@@ -291,7 +295,7 @@ runs its start wait on every rise of bias_en. The reviewer found these cases.
      - medium
      - rst_n is released through two flip-flops on the gated clock
        (asserted at once, released on an edge).
-     - In the signoff run of .ci/run on commit 8f49203: logic.reset_unknowns 0 on the RTL and the gate-level
+     - In the signoff run of .ci/run on commit fdcd027: logic.reset_unknowns 0 on the RTL and the gate-level
        netlist, and logic.failures 0 with rst_n asserted at six points and
        at random in 4000 cycles. The flow bounds rst_n by a 10 ns maximum
        delay with no hold check, because its release is synchronised.
@@ -302,7 +306,7 @@ runs its start wait on every rise of bias_en. The reviewer found these cases.
      - medium
      - The model bench also prints the largest per-state phase and gain
        difference between model and chain.
-     - In the signoff run of .ci/run on commit 8f49203: state_phase_delta_max_deg 0.17 deg and
+     - In the signoff run of .ci/run on commit fdcd027: state_phase_delta_max_deg 0.17 deg and
        state_gain_delta_max_db 0.036 dB worst (ff_hot). A test in
        tests/test_model.py swaps the two VGA paths of a model and finds the
        RMS delta under 0.2 deg while one state differs by more than 5
@@ -317,7 +321,7 @@ runs its start wait on every rise of bias_en. The reviewer found these cases.
      - The vga_pair module has a 3 by 3 input admittance (in_p, in_n and
        gate_bias, because the tuning coils return to gate_bias), 2 by 2
        output admittances and a 2 by 2 transconductance for each bit.
-       In the signoff run of .ci/run on commit 8f49203: the VGA pair's narrow-band fit residual is 0.023 at most (ss_cold), and
+       In the signoff run of .ci/run on commit fdcd027: the VGA pair's narrow-band fit residual is 0.023 at most (ss_cold), and
        model_agreement 0.022 deg worst.
    * - 22
      - High-pass hybrids with lossless inductors read about 1.3 dB high,

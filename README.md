@@ -76,11 +76,12 @@ capacitance with signoff's own extraction, and every chain bench simulates it.
 ## Results at typical
 
 These figures come from the `signoff run` of each configuration that `.ci/run` made in a
-clean clone of commit 8f49203 on 2026-12-20, at tt (1.8 V, 27 C). Every chain figure
+clean clone of commit fdcd027 on 2026-12-21, at tt (1.8 V, 27 C). Every chain figure
 simulates the drawn VGA pair from its capacitance-only extraction, with every other block
-as its transistor schematic. The wake, deepwake and supply benches run the sequencer as its
-Yosys netlist of sky130_fd_sc_hd cells at transistor level, on the chain's vdd and from a
-50 MHz clock. The model rows compare the Verilog-A model with that chain at the same
+as its transistor schematic. The wake and supply benches run the sequencer as its Yosys
+netlist of sky130_fd_sc_hd cells at transistor level, on the chain's vdd and from a 50 MHz
+clock; the deepwake bench drives the chain from sources at the sequencer's shipped cycle
+counts, which the supply bench checks on that netlist. The model rows compare the Verilog-A model with that chain at the same
 corner. The hybrids row is the passives alone. The limits are the specification's, and the
 rows marked own are the project's. Figures at every corner and at crossed corners are in
 doc/results.md, and the datasheet (doc/datasheet.rst) gives each row's least, typical and
@@ -97,7 +98,7 @@ worst figure from the same run.
 | RMS phase error, worst of 10 mismatch samples | sparams.phase_rms_deg | 5 deg max | 1.72 deg (3.40 deg at ss_cold) |
 | RMS gain error, worst of 10 mismatch samples | sparams.gain_rms_db | 1.5 dB max | 0.33 dB (0.67 dB at ss_cold) |
 | RMS phase error in the time domain (function_typical, function) | function.phase_rms_deg | 5 deg max | 1.02 deg (2.80 deg at ss_cold) |
-| wake from keep-alive, from the mode pin | wake.wake_ns | 100 ns max | 42.6 ns (46.5 ns at ss_cold) |
+| wake from keep-alive, from the mode pin | wake.wake_ns | 100 ns max | 42.6 ns (46.6 ns at ss_cold) |
 | active power | supply.active_mw | 115 mW max | 83.9 mW |
 | keep-alive current (reported) | supply.keepalive_ma | none | 0.80 mA (1.13 mA at ff_hot) |
 | deep-sleep current, clock running and gated (row at ff_hot only) | supply.sleep_ua | 10 uA max | 1.56 uA at ff_hot |
@@ -114,8 +115,8 @@ worst figure from the same run.
 | three hybrids alone, ideal chain (own) | hybrids.phase_rms_differential_deg | 1.8 deg max | 0.59 deg (1.65 deg at ff_cold) |
 | DC on passive RF nodes (own) | dcplan.rf_node_max_mv | 1 mV max | 2e-10 mV |
 | DC in terminations (own) | dcplan.termination_max_ua | 20 uA max | 4e-9 uA |
-| settling ahead of ready from keep-alive (own) | wake.ready_margin_ns | 0 ns min | 37.2 ns (34.2 ns at ss_cold) |
-| settling ahead of ready from deep sleep (own) | deepwake.ready_margin_ns | 0 ns min | 36.7 ns (33.1 ns at ss_cold) |
+| settling ahead of ready from keep-alive (own) | wake.ready_margin_ns | 0 ns min | 37.2 ns (34.1 ns at ss_cold) |
+| settling ahead of ready from deep sleep (own) | deepwake.ready_margin_ns | 0 ns min | 36.7 ns (33.0 ns at ss_cold) |
 | bias core loop gain (own) | bias_loop.loop_gain_max | 0.8 max | 0.53 (0.54 at ff_hot) |
 | S11 in keep-alive (own) | keepalive.s11_max_db | -10 dB max | -22.3 dB (-15.6 dB at ss_hot) |
 | S22 in keep-alive (own) | keepalive.s22_max_db | -10 dB max | -25.5 dB (-18.4 dB at ss_hot) |
@@ -129,9 +130,13 @@ capacitors swapped between their Z0 and Z0/sqrt2 arms (model_phase_error_rms, 25
 49 deg), ready one edge early in the sequencer (logic_bench, 1679 failures), and one unit
 of bit 2 of VGA A drawn on the bit 1 steering lines (LVS fails).
 
-.ci/run took 2061 s on 8 cores, over the 30 minute aim, and signoff/pending says so. The
-three benches with the gate-level sequencer take 7 to 11 minutes a corner each on one
-thread, and deepwake starts last.
+.ci/run took 1586 s on 8 cores in that clean clone, within the 30 minute aim: about 60 s
+to build and test, 1524 s for the goldphase sign-off (spec 1314 s, faults 209 s) and, side
+by side with it, 130 s for vga_pair. signoff/pending holds no row. The wake bench starts the gate-level sequencer in
+keep-alive from initial conditions on its flip-flops, so it no longer runs the 64-cycle
+start wait; only the supply bench does. A wake soon after the start wait is therefore not
+run: the CI run of 8f49203, whose wake bench woke ten cycles after the start wait, read the
+same wake figures at four corners and 0.1 ns shorter at ss_cold.
 
 The wake bench takes its final value 90 to 110 ns after the mode change, to keep the run
 short, and the gain still falls slowly after it. Moving that window by 10 ns moved wake_ns
@@ -154,7 +159,8 @@ make check    # the tests of the measurement, sizing and table code
 CORNER=ss_cold` runs one bench at one corner. `make sequencer` synthesises rtl/sequencer.sv
 with Yosys to sky130_fd_sc_hd cells (build/sequencer/sequencer.v) and writes it as the
 subcircuit `sequencer` with the kit's transistor-level cells (build/sequencer/sequencer.spice),
-which the wake, deepwake and supply benches include. `make logic` runs the sequencer's
+which the wake and supply benches include, and the flip-flop states of keep-alive
+(build/sequencer/keepalive.ic, from goldphase/seqstate.py), from which the wake bench starts. `make logic` runs the sequencer's
 testbenches and reset test, and `make flow` places, routes and times it with the stock
 OpenROAD flow in build/flow. `make model` compiles the Verilog-A model, and `make model-band`
 and `make model-mc` write its records. `make touchstone` writes one Touchstone file a state
@@ -180,9 +186,9 @@ signoff/vga_pair.toml.
 |---|---|---|
 | sparams | AC, 32 states, each port driven in turn, 2.4 to 2.5 GHz and 0.05 to 10 GHz, reduced with scikit-rf | phase_rms_deg gain_rms_db s11_max_db s22_max_db gain_mean_db mu_min |
 | function | transient through all 32 states, demodulated against the input tone | phase_rms_deg |
-| wake | transient through the gate-level sequencer: its start wait in keep-alive, then the mode pin changed 0.5 ns after a clock edge, timed from the pin; no figure unless rf_en rises after the next edge | wake_ns ready_margin_ns |
-| deepwake | transient through the gate-level sequencer from deep sleep to active, time from the output settling to the ready edge with the shipped START_CYCLES | ready_margin_ns |
-| supply | transient through the gate-level sequencer into active, keep-alive and deep sleep, with the clock running, averaged over whole 20 ns periods | active_mw keepalive_ma sleep_ua |
+| wake | transient through the gate-level sequencer, started in keep-alive by initial conditions on its flip-flops with the chain at its keep-alive operating point, then the mode pin changed 0.5 ns after a clock edge, timed from the pin; no figure unless bias_en stays high and rf_en rises after the next edge | wake_ns ready_margin_ns |
+| deepwake | transient from deep sleep to active with bias_en, precharge, rf_en and ready from sources on the clock edges that the shipped START_CYCLES, PRECHARGE_CYCLES and SETTLE_CYCLES give; time from the output settling to the ready edge | ready_margin_ns |
+| supply | transient through the gate-level sequencer from deep sleep into active, keep-alive and deep sleep, with the clock running, averaged over whole 20 ns periods; its post fails the run unless rf_en and ready rise the shipped numbers of edges after bias_en | active_mw keepalive_ma sleep_ua |
 | bias | transient: supply ramp, bias_en after deep sleep, bias_en again one clock after it fell mid-start, with the stage bias networks attached | startup_us deep_wake_error_pct |
 | p1db | transient with a stepped input in the maximum-gain state | out_p1db_dbm |
 | hybrids | AC of the three hybrids alone on kit terminations, composed into the ideal 32-state chain | phase_rms_differential_deg |
