@@ -84,16 +84,18 @@ def test_deep_wake_margin():
     assert values["ready_margin_ns"] * 1e-9 == pytest.approx(60e-9 - SETTLE, abs=0.45e-9)
 
 
+@pytest.mark.parametrize("case, reader", [("deepwake", post.deep_wake), ("supply", post.supply)])
 @pytest.mark.parametrize("line, message", [
     ("rf_edges 6", "rf_en rises 6 clock edges after bias_en, not 62"),
     ("ready_edges 9", "ready rises 9 clock edges after bias_en, not 65"),
 ])
-def test_deep_wake_counts_are_checked(tmp_path, line, message):
-    folder = copy("deepwake", tmp_path)
+def test_start_counts_are_checked(tmp_path, case, reader, line, message):
+    # the drawn runs count 6 and 9 edges; the schedule now asks for the shipped counts
+    folder = copy(case, tmp_path)
     shipped = line.split()[0] + (" 62" if line.startswith("rf") else " 65")
     (folder / "schedule.txt").write_text((folder / "schedule.txt").read_text().replace(line, shipped))
     with pytest.raises(WaveError, match=message):
-        post.deep_wake(folder)
+        reader(folder)
 
 
 def test_deep_wake_refuses_a_late_tone(tmp_path):
@@ -138,18 +140,6 @@ def test_benches_follow_the_shipped_counts():
 
 def test_supply_start_counts():
     assert post.supply(CASES / "supply") == {}
-
-
-@pytest.mark.parametrize("line, message", [
-    ("rf_edges 6", "rf_en rises 6 clock edges after bias_en, not 7"),
-    ("ready_edges 9", "ready rises 9 clock edges after bias_en, not 8"),
-])
-def test_supply_start_counts_are_checked(tmp_path, line, message):
-    folder = copy("supply", tmp_path)
-    wrong = line.split()[0] + (" 7" if line.startswith("rf") else " 8")
-    (folder / "schedule.txt").write_text((folder / "schedule.txt").read_text().replace(line, wrong))
-    with pytest.raises(WaveError, match=message):
-        post.supply(folder)
 
 
 def test_supply_without_its_run_fails(tmp_path):
