@@ -20,6 +20,20 @@ def copy(case, tmp_path):
     return tmp_path / case
 
 
+def edit_schedule(folder, old, new):
+    path = folder / "schedule.txt"
+    path.write_text(path.read_text().replace(old, new))
+
+
+def edit_run(folder, name, change):
+    """Rewrite the run's data file through change(data), keeping its header."""
+    path = folder / name
+    header = path.read_text().split("\n", 1)[0]
+    data = np.loadtxt(path, skiprows=1)
+    change(data)
+    np.savetxt(path, data, header=header, comments="")
+
+
 def test_rising_crossings():
     time = np.array([0, 1, 2, 3, 4, 5.0])
     values = np.array([0, 2, 0, 0, 4, 4.0])
@@ -41,19 +55,19 @@ def test_capture_by_the_same_edge_gives_no_figure():
 
 def test_ready_count_is_checked(tmp_path):
     folder = copy("wake_next_edge", tmp_path)
-    text = (folder / "schedule.txt").read_text().replace("ready_edges 3", "ready_edges 4")
-    (folder / "schedule.txt").write_text(text)
+    edit_schedule(folder, "ready_edges 3", "ready_edges 4")
     with pytest.raises(WaveError, match="ready rises 3 clock edges after rf_en, not 4"):
         post.wake(folder)
 
 
 def test_late_mode_change_gives_no_figure(tmp_path):
     folder = copy("wake_next_edge", tmp_path)
-    data = np.loadtxt(folder / "wake.dat", skiprows=1)
-    header = (folder / "wake.dat").read_text().split("\n", 1)[0]
-    # move the mode pin 5 ns later: the edge at 40 ns still captures it, but the wait is short
-    data[:, 4] = np.interp(data[:, 0] - 5e-9, data[:, 0], data[:, 4])
-    np.savetxt(folder / "wake.dat", data, header=header, comments="")
+
+    def later_mode_pin(data):
+        # move the mode pin 5 ns later: the edge at 40 ns still captures it, but the wait is short
+        data[:, 4] = np.interp(data[:, 0] - 5e-9, data[:, 0], data[:, 4])
+
+    edit_run(folder, "wake.dat", later_mode_pin)
     with pytest.raises(WaveError, match="changes 5.50 ns after a clock edge"):
         post.wake(folder)
 
@@ -69,11 +83,12 @@ def test_wake_without_the_ready_column_fails(tmp_path):
 
 def test_wake_outside_keep_alive_gives_no_figure(tmp_path):
     folder = copy("wake_next_edge", tmp_path)
-    data = np.loadtxt(folder / "wake.dat", skiprows=1)
-    header = (folder / "wake.dat").read_text().split("\n", 1)[0]
-    # bias_en low for the first 10 ns: the sequencer started in deep sleep, not keep-alive
-    data[data[:, 0] < 10e-9, 5] = 0
-    np.savetxt(folder / "wake.dat", data, header=header, comments="")
+
+    def bias_off_at_first(data):
+        # bias_en low for the first 10 ns: the sequencer started in deep sleep, not keep-alive
+        data[data[:, 0] < 10e-9, 5] = 0
+
+    edit_run(folder, "wake.dat", bias_off_at_first)
     with pytest.raises(WaveError, match="did not start in keep-alive"):
         post.wake(folder)
 
@@ -93,26 +108,27 @@ def test_start_counts_are_checked(tmp_path, case, reader, line, message):
     # the drawn runs count 6 and 9 edges; the schedule now asks for the shipped counts
     folder = copy(case, tmp_path)
     shipped = line.split()[0] + (" 62" if line.startswith("rf") else " 65")
-    (folder / "schedule.txt").write_text((folder / "schedule.txt").read_text().replace(line, shipped))
+    edit_schedule(folder, line, shipped)
     with pytest.raises(WaveError, match=message):
         reader(folder)
 
 
 def test_deep_wake_refuses_a_late_tone(tmp_path):
     folder = copy("deepwake", tmp_path)
-    text = (folder / "schedule.txt").read_text().replace("tone_lead 4e-08", "tone_lead 8e-08")
-    (folder / "schedule.txt").write_text(text)
+    edit_schedule(folder, "tone_lead 4e-08", "tone_lead 8e-08")
     with pytest.raises(WaveError, match="tone starts 60.6 ns before rf_en"):
         post.deep_wake(folder)
 
 
 def test_deep_wake_refuses_an_output_settled_before_rf_en(tmp_path):
     folder = copy("deepwake", tmp_path)
-    data = np.loadtxt(folder / "deepwake.dat", skiprows=1)
-    header = (folder / "deepwake.dat").read_text().split("\n", 1)[0]
-    # a chain that ignores rf_en: the output is at its final level from the tone on
-    data[:, 1] = 0.5 * np.where(data[:, 0] >= 100e-9, np.sin(2 * np.pi * 2.45e9 * (data[:, 0] - 100e-9)), 0) * 63.2e-3
-    np.savetxt(folder / "deepwake.dat", data, header=header, comments="")
+
+    def output_ignores_rf_en(data):
+        # a chain that ignores rf_en: the output is at its final level from the tone on
+        tone = np.where(data[:, 0] >= 100e-9, np.sin(2 * np.pi * 2.45e9 * (data[:, 0] - 100e-9)), 0)
+        data[:, 1] = 0.5 * tone * 63.2e-3
+
+    edit_run(folder, "deepwake.dat", output_ignores_rf_en)
     with pytest.raises(WaveError, match="before rf_en rose"):
         post.deep_wake(folder)
 
