@@ -31,10 +31,9 @@ STORAGE = {
     "sky130_fd_sc_hd__dfrtp_1": ("a_1108_47#", "a_1283_21#"),
 }
 
-# Latches that need no value: the clock gate, transparent while the clock is low
-TRANSPARENT_AT_START = ("sky130_fd_sc_hd__dlclkp_1",)
-
-SEQUENTIAL = re.compile(r"sky130_fd_sc_hd__(s?e?df|dlx|dlr|dlclkp)")
+# Flip-flops and latches of the kit. The clock gate (dlclkp) is left out: its latch is
+# transparent while the clock is low, so it needs no value.
+SEQUENTIAL = re.compile(r"sky130_fd_sc_hd__(s?e?df|dlx|dlr)")
 
 
 class StateError(ValueError):
@@ -62,7 +61,7 @@ def initial_conditions(text, state=None, instance="xsequencer"):
     used = {pattern: 0 for pattern in state}
     lines = []
     for name, nodes, cell in instances(text):
-        if cell in TRANSPARENT_AT_START or not SEQUENTIAL.match(cell):
+        if not SEQUENTIAL.match(cell):
             continue
         if cell not in STORAGE:
             raise StateError(f"{name}: no storage nodes are known for {cell}")
