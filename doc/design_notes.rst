@@ -324,7 +324,9 @@ CI over its 30 minute aim with the sequencer on vdd
       configurations run side by side. .ci/run took 1586 s: spec 1314 s
       (1710 s before), wake 183 to 228 s a corner (431 to 632 s), deepwake
       89 to 101 s (395 to 644 s). The margins moved by at most 0.1 ns
-      (deep sleep 33.05 against 33.10 ns at ss_cold).
+      (deep sleep 33.05 against 33.10 ns at ss_cold). A second run, on
+      commit 3b7c346, took 1655 s with the same figures, so the time
+      varies by about 70 s from run to run.
 
    vga_pair beside goldphase slowed the first sparams runs from about 40 s
    to 80 s a corner, so running it side by side saved little. signoff

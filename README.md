@@ -132,7 +132,9 @@ of bit 2 of VGA A drawn on the bit 1 steering lines (LVS fails).
 
 .ci/run took 1586 s on 8 cores in that clean clone, within the 30 minute aim: about 60 s
 to build and test, 1524 s for the goldphase sign-off (spec 1314 s, faults 209 s) and, side
-by side with it, 130 s for vga_pair. signoff/pending holds no row. The wake bench starts the gate-level sequencer in
+by side with it, 130 s for vga_pair. signoff/pending holds no row. A second .ci/run, in a
+clean clone of commit 3b7c346 (docs, tests and .ci/run tidied since), took 1655 s (spec
+1368 s, faults 223 s), ended SIGNOFF PASS for both and gave the same figures. The wake bench starts the gate-level sequencer in
 keep-alive from initial conditions on its flip-flops, so it no longer runs the 64-cycle
 start wait; only the supply bench does. A wake soon after the start wait is therefore not
 run: the CI run of 8f49203, whose wake bench woke ten cycles after the start wait, read the
