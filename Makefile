@@ -53,24 +53,35 @@ build/sequencer/keepalive.ic: build/sequencer/sequencer.spice goldphase/seqstate
 bench: deps gmid layout extract model sequencer
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Draw the VGA pair from the kit's device generators
-layout: build/gds/vga_pair.gds
+# Draw every drawn block from the kit's device generators
+DRAWN := vga_pair spdt buffer driver bias
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build/gds/vga_pair.gds: layout/vga_pair.py layout/devices.tcl build/deps.stamp
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl
-	$(PYTHON) layout/vga_pair.py
+layout: $(DRAWN:%=build/gds/%.gds)
 
-# Extract the drawn VGA pair, capacitance only, with each device's fingers merged
-extract: build/pex/vga_pair.spice
+build/gds/%.gds: layout/%.py layout/%_devices.tcl layout/device.tcl layout/draw.py build/deps.stamp
+	$(MAGIC) layout/$*_devices.tcl
+	$(PYTHON) layout/$*.py
 
-build/pex/vga_pair.spice: build/gds/vga_pair.gds layout/extract.tcl
+# the driver is the buffer's drawing at its own sizes
+build/gds/driver.gds: layout/buffer.py
+
+.PRECIOUS: build/gds/%.gds build/pex/%.spice
+
+# Extract each drawn block, capacitance only, with each device's fingers merged
+extract: $(DRAWN:%=build/pex/%.spice)
+
+# labels of inner nets that the chain benches probe
+INNER_bias := vr vn vp
+
+build/pex/%.spice: build/gds/%.gds layout/extract.tcl spice/%.sp
 	mkdir -p build/pex
-	cd build/pex && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/extract.tcl > extract.log
-	grep -q '^.subckt vga_pair in_p ' $@
+	cd build/pex && CELL=$* INNER="$(INNER_$*)" $(MAGIC) ../../layout/extract.tcl > $*.log
+	grep -q '^.subckt $* ' $@
 
-# Redraw doc/vga_pair_layout.png from the GDS; the klayout module comes with $PYTHON_EXE
-layout-plot: build/gds/vga_pair.gds
-	$(PYTHON_EXE) layout/plot.py
+# Redraw doc/CELL_layout.png of every drawn block; the klayout module comes with $PYTHON_EXE
+layout-plot: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot.py $$cell || exit 1; done
 
 # Run the sequencer's testbenches and reset test on the RTL and its gate-level netlist
 logic:

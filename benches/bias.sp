@@ -25,7 +25,9 @@ cwire_idrv idrv 0 80f
 * input buffer between DC blocks, 50 ohm passives on either side
 rbuffer_source buffer_feed 0 50
 xblock_buffer_in buffer_feed buffer_gate sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xbuffer buffer_gate buffer_out ibuf rf_en precharge vdd 0 buffer
+xbuffer buffer_gate buffer_out ibuf buffer_gbias rf_en precharge vdd 0 buffer
+xtune_buffer buffer_gate buffer_gbias lumped_inductor l=4n
+xshunt_buffer vdd buffer_out lumped_inductor l=9n
 xblock_buffer_out buffer_out ring_diff sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 rbuffer_load ring_diff 0 50
 
@@ -39,20 +41,22 @@ xtune_vga_p vga_in_p vga_gate_bias lumped_inductor l=5n
 xtune_vga_n vga_in_n vga_gate_bias lumped_inductor l=5n
 
 * interpolator shunt inductors carry the VGA current
-xshunt_a_p a_p vdd lumped_inductor l=1.284n
-xshunt_a_n a_n vdd lumped_inductor l=1.284n
-xshunt_b_p b_p vdd lumped_inductor l=1.284n
-xshunt_b_n b_n vdd lumped_inductor l=1.284n
+xshunt_a_p a_p vdd lumped_inductor l=1.131n
+xshunt_a_n a_n vdd lumped_inductor l=1.131n
+xshunt_b_p b_p vdd lumped_inductor l=1.131n
+xshunt_b_n b_n vdd lumped_inductor l=1.131n
 
 * output driver between DC blocks into 50 ohm
 rdriver_source driver_feed 0 50
 xblock_driver_in driver_feed driver_gate sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xdriver driver_gate driver_out idrv rf_en precharge vdd 0 driver
+xdriver driver_gate driver_out idrv driver_gbias rf_en precharge vdd 0 driver
+xtune_driver driver_gate driver_gbias lumped_inductor l=4.5n
+xshunt_driver vdd driver_out lumped_inductor l=7n
 xblock_out driver_out rf_out sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 rload rf_out 0 50
 
 .save v(xbias.vr) i(vsense_buf) i(vsense_dac) i(vsense_drv)
-.save v(ibuf) v(idac) v(idrv) v(xbuffer.gbias) v(xdriver.gbias) v(vga_gate_bias)
+.save v(ibuf) v(idac) v(idrv) v(buffer_gbias) v(driver_gbias) v(vga_gate_bias)
 
 * Use Gear integration, because trapezoidal ringing shows up in the ammeter currents.
 .options method=gear
@@ -101,7 +105,7 @@ end
 let at_1us = mean(time le 5u) * length(time) - 1
 let at_active = mean(time le 6.4u) * length(time) - 1
 let wake_error = 0
-foreach node v(xbuffer.gbias) v(xdriver.gbias) v(vga_gate_bias) v(ibuf) v(idac) v(idrv)
+foreach node v(buffer_gbias) v(driver_gbias) v(vga_gate_bias) v(ibuf) v(idac) v(idrv)
   let wave = $node
   let final = wave[at_active]
   let error = 100 * abs(wave[at_1us] - final) / abs(final)

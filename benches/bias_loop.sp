@@ -24,7 +24,9 @@ iinject_vp 0 xbias.vp dc 0 ac 0
 * input buffer between DC blocks, 50 ohm passives on either side
 rbuffer_source buffer_feed 0 50
 xblock_buffer_in buffer_feed buffer_gate sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xbuffer buffer_gate buffer_out ibuf rf_en precharge vdd 0 buffer
+xbuffer buffer_gate buffer_out ibuf buffer_gbias rf_en precharge vdd 0 buffer
+xtune_buffer buffer_gate buffer_gbias lumped_inductor l=4n
+xshunt_buffer vdd buffer_out lumped_inductor l=9n
 xblock_buffer_out buffer_out ring_diff sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 rbuffer_load ring_diff 0 50
 
@@ -38,15 +40,17 @@ xtune_vga_p vga_in_p vga_gate_bias lumped_inductor l=5n
 xtune_vga_n vga_in_n vga_gate_bias lumped_inductor l=5n
 
 * interpolator shunt inductors carry the VGA current
-xshunt_a_p a_p vdd lumped_inductor l=1.284n
-xshunt_a_n a_n vdd lumped_inductor l=1.284n
-xshunt_b_p b_p vdd lumped_inductor l=1.284n
-xshunt_b_n b_n vdd lumped_inductor l=1.284n
+xshunt_a_p a_p vdd lumped_inductor l=1.131n
+xshunt_a_n a_n vdd lumped_inductor l=1.131n
+xshunt_b_p b_p vdd lumped_inductor l=1.131n
+xshunt_b_n b_n vdd lumped_inductor l=1.131n
 
 * output driver between DC blocks into 50 ohm
 rdriver_source driver_feed 0 50
 xblock_driver_in driver_feed driver_gate sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xdriver driver_gate driver_out idrv rf_en precharge vdd 0 driver
+xdriver driver_gate driver_out idrv driver_gbias rf_en precharge vdd 0 driver
+xtune_driver driver_gate driver_gbias lumped_inductor l=4.5n
+xshunt_driver vdd driver_out lumped_inductor l=7n
 xblock_out driver_out rf_out sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 rload rf_out 0 50
 

@@ -7,7 +7,7 @@ vbias_en bias_en 0 {vdd}
 vrf_en rf_en 0 {vdd}
 vprecharge precharge 0 0
 
-* state 12 (wa = 12, wb = 8, quadrant 1): both VGAs and both SPDT selects active
+* state 11 (wa = 12, wb = 8, quadrant 1): both VGAs and both SPDT selects active
 vquad1 quad1 0 0
 vquad0 quad0 0 {vdd}
 vwa3 wa3 0 {vdd}

@@ -22,7 +22,9 @@ goldphase wake from deep sleep to active at the sequencer's shipped cycle counts
 .param precharge_off={rf_on + precharge_cycles*period}
 .param ready_on={bias_on + (start_cycles + settle_cycles)*period}
 .param tone_on={rf_on - 2*period - clock_to_output}
-.param stop={rf_on + 110n} final_window=20n
+* The final value comes from 60 to 80 ns after rf_en, and the post refuses a run whose output
+* still moves there by more than 0.1 dB or 0.5 deg.
+.param stop={rf_on + 80n} final_window=20n
 .csparam vdd={vdd}
 .csparam final_window={final_window}
 .csparam tone_on={tone_on}

@@ -2,14 +2,21 @@ goldphase function through all 32 states in the time domain
 
 .include ../spice/goldphase.sp
 
-.param first_state=10n state_time=8n window=4n
+.param first_state=10n step_time=7n quadrant_time=16n window=2.5n
 .csparam first_state={first_state}
-.csparam state_time={state_time}
+.csparam step_time={step_time}
+.csparam quadrant_time={quadrant_time}
 .csparam window={window}
 
 * state of the beam controller at each time
-.func slot(t) {max(0, min(31, floor((t - first_state)/state_time)))}
-.func stepof(t) {slot(t) - 8*floor(slot(t)/8)}
+* States 8, 16 and 24 change the quadrant, so they are held for quadrant_time, long enough for
+* the SPDT gates to settle before the window opens; every other state is held for step_time.
+.param quadrant_span={7*step_time + quadrant_time}
+.func quadof(t) {t < first_state + 8*step_time ? 0 : min(3, 1 + floor((t - first_state - 8*step_time)/quadrant_span))}
+.func inquad(t) {t - first_state - 8*step_time - (quadof(t) - 1)*quadrant_span}
+.func stepin(t) {inquad(t) < quadrant_time ? 0 : min(7, 1 + floor((inquad(t) - quadrant_time)/step_time))}
+.func stepof(t) {quadof(t) < 1 ? max(0, min(7, floor((t - first_state)/step_time))) : stepin(t)}
+.func slot(t) {8*quadof(t) + stepof(t)}
 .func weight_a(t) {floor(15*cos(0.19634954*stepof(t)) + 0.5)}
 .func weight_b(t) {floor(15*sin(0.19634954*stepof(t)) + 0.5)}
 .func bit(x, n) {floor(x/pow(2, n)) - 2*floor(x/pow(2, n + 1))}
@@ -63,7 +70,7 @@ xdut rf_in rf_out quad1 quad0 wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 bias_en rf_en prec
 * KLU runs this transient in two thirds of the time of the default solver, with the same
 * figures to the printed digit (function at tt: 1.0235 deg with either)
 .options klu
-.tran 4p {first_state + 32*state_time} 0 8p
+.tran 4p {first_state + 29*step_time + 3*quadrant_time} 0 8p
 
 .control
 set wr_singlescale
@@ -71,6 +78,7 @@ set wr_vecnames
 run
 wrdata function.dat v(rf_out) v(source)
 echo "first_state $&first_state" > schedule.txt
-echo "state_time $&state_time" >> schedule.txt
+echo "step_time $&step_time" >> schedule.txt
+echo "quadrant_time $&quadrant_time" >> schedule.txt
 echo "window $&window" >> schedule.txt
 .endc

@@ -1,9 +1,15 @@
 * goldphase passive hybrids at the kit terminations
 
-* Kit 50 ohm termination
+* Kit 50 ohm termination, and the chain's isolated and spare terminations
 .subckt term a b
 xr a b sky130_fd_pr__res_generic_po w=2 l=2.017
 .ends term
+.subckt term_iso a b
+xr a b sky130_fd_pr__res_generic_po w=2 l=2.32
+.ends term_iso
+.subckt term_spare a b
+xr a b sky130_fd_pr__res_generic_po w=2 l=2.126
+.ends term_spare
 
 * Supplies
 vvdd vdd 0 dc {vdd}
@@ -19,7 +25,7 @@ xin_s in_src in_p1 term
 xin in_p1 in_p2 in_p3 in_p4 vss hybrid90_lp
 xin_t2 in_p2 vss term
 xin_t3 in_p3 vss term
-xin_t4 in_p4 vss term
+xin_t4 in_p4 vss term_iso
 
 * Rat-race, driven at diff
 vrr rr_src vss dc 0 ac 1
@@ -34,7 +40,7 @@ xrr_tn rr_outn vss term
 vha ha_src vdd dc 0 ac 1
 xha_s ha_src ha_p1 term
 xha ha_p1 ha_p2 ha_p3 ha_p4 vdd vss hybrid90_hp
-xha_t2 ha_p2 vss term
+xha_t2 ha_p2 vss term_spare
 xha_t3 ha_p3 vss term
 xha_t4 ha_p4 vdd term
 
@@ -43,7 +49,7 @@ vhb hb_src vdd dc 0 ac 1
 xhb_s hb_src hb_p4 term
 xhb hb_p1 hb_p2 hb_p3 hb_p4 vdd vss hybrid90_hp
 xhb_t1 hb_p1 vdd term
-xhb_t2 hb_p2 vss term
+xhb_t2 hb_p2 vss term_spare
 xhb_t3 hb_p3 vss term
 
 .control

@@ -12,7 +12,9 @@ goldphase wake from keep-alive to active through the sequencer
 .param period=20n first_edge=5n edge=150p clock_edge=0.3n
 .param mode_change={first_edge + 5*period + 0.75n}
 .param tone_on={mode_change - 20n}
-.param stop={mode_change + 110n} final_window=20n
+* The final value comes from 70 to 90 ns after the mode change, past the ready edge, and the post
+* refuses a run whose output still moves there by more than 0.1 dB or 0.5 deg.
+.param stop={mode_change + 90n} final_window=20n
 .csparam vdd={vdd}
 .csparam final_window={final_window}
 

@@ -101,17 +101,24 @@ Modes and timing
      - keep-alive
      - 1
      - 0
-     - bias core and bias lines at their active levels, stages at a trickle, ports matched
+     - bias core, bias lines and stage gate biases at their active levels, stage currents off; the terminations keep every port matched
    * - 1x
      - active
      - 1
      - 1
      - full current
 
+Drive active as 11. Active and keep-alive then differ in one bit, so a change
+between them can never be sampled as deep sleep. A change from 10 to 01 whose
+bits settle on either side of an edge is sampled as 00, which drops every
+output and reruns the start wait.
+
 The mode pins are sampled by the first rising edge of clk after they change,
-with no synchroniser, so they must meet the sequencer's input timing (a minimum
-input delay of 0.5 ns after the edge). The sequencer acts on the edges in the
-table below. Edge 0 is the first edge that samples the new mode.
+with no synchroniser, so both bits must settle inside the sequencer's input
+window (0.5 to 4.0 ns after the edge). The sequencer acts on the edges in the
+table below, where edge 0 is the first edge that samples the new mode. Its
+three parameters are START_CYCLES (64 by default), PRECHARGE_CYCLES (2) and
+SETTLE_CYCLES (1).
 
 .. list-table::
    :header-rows: 1
@@ -121,13 +128,13 @@ table below. Edge 0 is the first edge that samples the new mode.
      - Later edges
    * - keep-alive to active
      - rf_en and precharge rise
-     - precharge falls at edge 2, ready rises at edge 3
+     - precharge falls at edge PRECHARGE_CYCLES, ready rises at edge PRECHARGE_CYCLES + SETTLE_CYCLES
    * - deep sleep to active
      - bias_en rises, the start wait of START_CYCLES begins
-     - rf_en and precharge rise at edge START_CYCLES - 2, precharge falls at edge START_CYCLES, ready rises at edge START_CYCLES + 1
+     - rf_en and precharge rise at edge START_CYCLES - PRECHARGE_CYCLES, so rf_en leads the end of the wait by PRECHARGE_CYCLES; precharge falls at edge START_CYCLES, ready rises at edge START_CYCLES + SETTLE_CYCLES
    * - deep sleep to keep-alive
      - bias_en rises, the start wait begins
-     - precharge is high over the last two cycles of the wait
+     - precharge is high over the last PRECHARGE_CYCLES of the wait
    * - active to keep-alive
      - rf_en and ready fall
      -
@@ -136,12 +143,19 @@ table below. Edge 0 is the first edge that samples the new mode.
      - the clock gate closes
 
 The start wait runs whenever bias_en rises, so a request for active that
-arrives during the wait is held until at most two cycles of it remain. With
-the defaults (START_CYCLES = 64, PRECHARGE_CYCLES = 2, SETTLE_CYCLES = 1) ready
-rises 60 to 80 ns after the mode pin when waking from keep-alive, depending on
-where in the clock period the pin changes, and 1.3 us after it when waking
-from deep sleep. After rst_n is released, the first two edges that reach the
-sequencer only release its reset.
+arrives during the wait is held until PRECHARGE_CYCLES of it remain.
+precharge is the OR of two pulses, the one over the last PRECHARGE_CYCLES of
+the start wait and the one over the first PRECHARGE_CYCLES of the active
+sequence. A request for active that is first sampled inside the last
+PRECHARGE_CYCLES of a start wait therefore holds precharge for
+PRECHARGE_CYCLES + 1 to 2 PRECHARGE_CYCLES cycles (3 or 4 with the
+defaults). With the defaults ready rises 60 to 80 ns after the mode pin when
+waking from keep-alive, depending on where in the clock period the pin
+changes, and about 1.3 us after it when waking from deep sleep.
+
+rst_n clears every output at once. Its release is synchronised on the gated
+clock, which is closed in deep sleep, so after a release in deep sleep the
+first wake comes two edges late: bias_en rises on edge 2 instead of edge 0.
 
 The sequencer has 59 cells of sky130_fd_sc_hd after synthesis (15 of them
 flip-flops), and one sky130_fd_sc_hd__dlclkp_1 gates its clock. The gate

@@ -101,6 +101,66 @@ Hybrids alone at 2.07 deg at ss_cold
    branch-lines centred the same way, gave 1.41 deg for 0.42 dB more loss
    in each hybrid and three more inductors per hybrid, and was not taken.
 
+Slow tail after turn-on
+   The wake read 42 to 47 ns from the mode pin, of which about 20 ns is the
+   wait for the clock edge, and the output overshot by about 2 dB and came
+   down over tens of ns. In keep-alive every VGA tail sits in triode with
+   its drain at 0 V, because the steering cascodes are off while idac holds
+   its active level. When rf_en wakes the stage the tails enter
+   saturation and give back about a third of their channel charge to
+   their gates, which lifted idac by about 0.1 V (848 to 955 mV at tt),
+   and the 30 tails' gates and the reference's 1/gm (about 1.25 kohm) let
+   it decay over about 15 ns, while the gain tracked it. The bias block
+   now carries a MOS capacitor on idac (nfet_01v8, 80 um by 4 um) driven
+   from an inverter of rf_en. It enters inversion as the tails leave
+   triode and takes back about the same charge, so the step nearly
+   cancels, and it tracks the tails over process because both are thin-
+   oxide NMOS channels. Scratch runs of the chain with sources on rf_en
+   and precharge (signoff sim at each corner, settling from rf_en to
+   within 0.5 dB and 3 deg of the value 240 to 260 ns later) gave 6.2 ns at
+   tt (24.1 ns without it), 10.3 ns at ss_cold (21.2), 10.4 ns at ss_hot
+   (24.7), 6.8 ns at ff_cold (21.8) and 6.4 ns at ff_hot (27.0). The slow
+   corners are a little over-compensated (idac dips by about 60 mV for a
+   few ns), because their steering gates rise later than the inverter.
+
+Hybrids over the four pairings of res and cap
+   The kit moves res_generic_po and the MIM capacitance independently.
+   With low resistance and high capacitance (ss_cold since the lock's
+   corners hold all four pairings) the three hybrids alone gave 3.15 deg
+   and the chain 4.26 deg in the sparams bench, with ten mismatch samples
+   up to 4.64 deg, while the paired corners gave 1.65 deg at most. The
+   first two attempts below were worked out in a small nodal model of the
+   three hybrids (Python, the lumped inductor at its Q of 15, the kit's
+   termination and MIM values at each corner read from ngspice runs of
+   the kit devices), which gave the old design's 3.15 deg at ss_cold to
+   the printed digit, and then checked in ngspice.
+
+   1. Single-section hybrids, capacitors and inductors re-centred over the
+      four pairings. Holding the gain error of the three hybrids alone to
+      0.45 dB gave 2.57 deg at best, and letting it reach 0.6 dB gave
+      2.25 deg. An unconstrained search reached 1.70 deg only by
+      unbalancing the input hybrid's I and Q by 2.9 dB, which put the gain
+      error at 1.45 dB. Not taken.
+   2. The same, with the isolated port's termination of the input hybrid
+      and the spare ports' terminations of the interpolators as free
+      values. Both ports carry a reflection of their hybrid's imbalance, so
+      their level trims the quadrature against the res corner. The search
+      gave 1.71 deg with 0.43 dB of gain error: input hybrid arms of
+      2.17 nH and 3.201 nH with 3.35 pF, interpolators of 2.19 pF and
+      1.57 pF with 1.131 nH shunts (near 42 ohm), the isolated port on
+      57.5 ohm and the spare ports on 52.7 ohm. Taken. The hybrids bench
+      (signoff sim at each corner on the schematic chain) gave 0.56 deg at
+      tt and 1.70 to 1.71 deg at ss_cold, ss_hot and ff_cold, and the
+      sparams bench 0.84 deg at tt, 2.37 deg at ss_cold, 1.86 deg at
+      ss_hot, 1.26 deg at ff_cold and 0.96 deg at ff_hot, with S11 at
+      -17.9 dB or better.
+   3. Two-section branch-lines for all three hybrids, centred the same
+      way, gave 1.24 deg with 0.30 dB of gain error in the nodal model,
+      and S11 of the input hybrid alone improved from -9 to -16 dB at
+      ss_hot. Not taken, because attempt 2 meets the hybrids row and the
+      two-section hybrids need ten more inductors, new model modules and
+      a fit over their inner nodes.
+
 Layout of the VGA pair
 ----------------------
 
@@ -139,6 +199,51 @@ Chain transients five times slower on the extraction
    capacitance-only Magic extraction with the fingers of each device merged
    (355 devices, 17 s for the same piece). signoff matches it to the
    schematic and compares its capacitance with signoff's own extraction.
+
+Layout of the SPDT, buffer, driver and bias
+-------------------------------------------
+
+Implant spacing between bias core units
+   At a 3.4 um pitch the generator's implant boxes left 0.28 um gaps
+   between units, under the 0.38 um rule (nsdm.1, psdm.1). One implant
+   box now covers each row.
+
+Latch-up distance in the bias core's PMOS row
+   With a tap row on one side only, the far ends of the 18 um PMOS
+   fingers lay more than 15 um from an n-tap (Magic LU.3). A second n-tap
+   row runs under the PMOS row.
+
+Floating source in the bias core's NMOS row
+   The vr band on metal 2 stopped short of the outer stripe of the first
+   xm2 unit, so LVS found an extra device. The band was widened.
+
+MIM clearance in the buffer and driver
+   The 2 pF cascode-gate MIM sat 0.9 um from the output bus on metal 3,
+   against the 1.2 to 1.34 um the kit asks (capm.2b, capm.11). It was moved
+   1.5 um clear.
+
+Cascode gate shorted to the enable inverter
+   A full via stack at the inverter output put a via 1 on the inverter's
+   gate metal. A stack that starts at via 2 there fixed the LVS short.
+
+SPDT gate resistors extracted reversed
+   Standing, two of the four gate resistors extracted with their ends
+   swapped in the lower half. Lying, all four extract select end first,
+   as the schematic names them.
+
+SPDT isolation on the extraction
+   The drawn switches add drain-to-source capacitance, so a throw that is
+   off isolates 33.6 to 36.6 dB on the extraction against 45 to 49 dB on
+   the schematic. The metal 2 and 3 bars carry each net in its own group,
+   not interleaved, which cut the common-to-throw capacitance of a switch
+   from 40 to 31.5 fF (23 fF of it in the device's own stripes).
+
+SPDT loss with wire resistance
+   The extraction is capacitance only. A resistance extraction of the
+   metal and vias alone adds about 0.55 ohm to the 7.1 ohm on-resistance
+   at ss_hot, about 0.045 dB, which would take the 0.763 dB that the
+   spdt row reads there to about 0.81 dB against its 0.8 dB limit. It is
+   not simulated.
 
 Benches
 -------

@@ -36,6 +36,8 @@ class Fixture:
     held: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
     parameters: str = ""
+    instance: str = ""
+    parts: tuple = ()
 
 
 FIXTURES = (
@@ -48,10 +50,15 @@ FIXTURES = (
     Fixture("spdt_sel1", "spdt", ["common", "throw0", "throw1"], ["common", "throw0", "throw1"],
             {"sel": "vdd", "vdd": "vdd", "vss": "0"}),
     Fixture("buffer", "buffer", ["in", "out"], [],
-            {"ibias": "ibuf", "rf_en": "rf_en", "precharge": "0", "vdd": "vdd", "vss": "0"}),
+            {"ibias": "ibuf", "gbias": "buffer_gbias", "rf_en": "rf_en", "precharge": "0", "vdd": "vdd", "vss": "0"},
+            instance="xbuffer", parts=("xtune_buffer", "xshunt_buffer")),
     Fixture("driver", "driver", ["in", "out"], [],
-            {"ibias": "idrv", "rf_en": "rf_en", "precharge": "0", "vdd": "vdd", "vss": "0"}),
+            {"ibias": "idrv", "gbias": "driver_gbias", "rf_en": "rf_en", "precharge": "0", "vdd": "vdd", "vss": "0"},
+            instance="xdriver", parts=("xtune_driver", "xshunt_driver")),
 )
+
+# The parent's lumped inductors that belong to a stage, which its block run and its module carry
+STAGE_PARTS = {part: one.instance for one in FIXTURES for part in one.parts}
 VGA = Fixture("vga_pair", "vga_pair", ["in_p", "in_n", "gate_bias", "a_p", "a_n", "b_p", "b_n"], [],
               {**{bit: bit for bit in BITS}, "idac": "idac", "rf_en": "rf_en", "vdd": "vdd", "vss": "0"})
 
@@ -85,8 +92,32 @@ def instance_line(one, spice_folder=None):
     return f"x{one.name} {' '.join(nodes)} {one.cell} {one.parameters}".rstrip()
 
 
+def part_lines(one, spice_folder=None, parent=None):
+    """The parent's instances that the stage carries, on the fixture's nodes."""
+    if not one.parts:
+        return []
+    _, found = netlist.instances(parent or netlist.ROOT / "spice" / "goldphase.sp", "goldphase")
+    by_name = {instance.name: instance for instance in found}
+    missing = [name for name in (one.instance, *one.parts) if name not in by_name]
+    if missing:
+        raise netlist.NetlistError(f"fixture {one.name}: the parent has no instance {', '.join(missing)}")
+    to_port = dict(zip(by_name[one.instance].nodes, netlist.ports(one.cell, spice_folder)))
+    lines = []
+    for name in one.parts:
+        part = by_name[name]
+        nodes = []
+        for net in part.nodes:
+            if net not in to_port:
+                raise netlist.NetlistError(f"fixture {one.name}: {name} reaches {net}, which is no port of {one.instance}")
+            port = to_port[net]
+            nodes.append(node(one, port) if port in one.rf else one.pins[port])
+        words = [f"{key}={value}" for key, value in part.parameters.items()]
+        lines.append(" ".join([name, *nodes, part.cell, *words]))
+    return lines
+
+
 def _fixture_lines(one, spice_folder):
-    lines = [f"* {one.name}", instance_line(one, spice_folder)]
+    lines = [f"* {one.name}", instance_line(one, spice_folder), *part_lines(one, spice_folder)]
     for port in one.rf:
         lines.append(f"{source(one, port)} s_{node(one, port)} 0 dc 0 ac 0")
         lines.append(f"cb_{node(one, port)} s_{node(one, port)} {node(one, port)} {COUPLING_F:g}")

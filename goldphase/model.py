@@ -103,6 +103,9 @@ def network(params, vdd, parent=PARENT, spice_folder=None, source=SOURCE):
 
     for instance in found:
         cell = instance.cell
+        if instance.name in blockruns.STAGE_PARTS:
+            notes.append(f"{instance.name} is carried by the module of {blockruns.STAGE_PARTS[instance.name]}")
+            continue
         if cell in MODULES:
             order = netlist.ports(cell, spice_folder)
             if len(order) != len(instance.nodes):

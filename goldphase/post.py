@@ -37,17 +37,39 @@ def need(values, *names):
     return [values[name] for name in names]
 
 
+def state_schedule(first, step, quadrant, window, count=32):
+    """Start time and window of each state of the function bench.
+
+    A state that opens a quadrant (8, 16, 24) is held for quadrant seconds and every other
+    state for step seconds; each window is the last window seconds of its state.
+    """
+    if not 0 < window < min(step, quadrant):
+        raise WaveError("the window must be shorter than every state")
+    starts, windows, time = [], [], first
+    for state in range(count):
+        hold = quadrant if state % 8 == 0 and state > 0 else step
+        starts.append(time)
+        windows.append((time + hold - window, time + hold))
+        time += hold
+    return np.array(starts), windows
+
+
 def function(folder):
-    first, slot, window = need(schedule(folder), "first_state", "state_time", "window")
+    first, step, quadrant, window = need(schedule(folder), "first_state", "step_time", "quadrant_time", "window")
     time, waves = read(folder / "function.dat", ("v(rf_out)", "v(source)"))
-    gains = tone.state_gains(time, waves["v(rf_out)"], waves["v(source)"], first, slot, window)
-    print("state  gain_db  phase_error_deg", flush=True)
+    output, source = waves["v(rf_out)"], waves["v(source)"]
+    starts, windows = state_schedule(first, step, quadrant, window)
+    gains = tone.state_gains(time, output, source, windows)
+    switches = [tone.switch_time(time, output, source, starts[state], windows[state]) for state in range(1, states.STATES)]
+    print("state  gain_db  phase_error_deg  switch_ns", flush=True)
     for state, (decibels, error) in enumerate(zip(states.gain_db(gains), states.phase_error_deg(gains))):
-        print(f"{state:5d} {decibels:8.2f} {error:10.2f}")
+        switch = f"{switches[state - 1] * 1e9:10.2f}" if state else f"{'':>10}"
+        print(f"{state:5d} {decibels:8.2f} {error:10.2f} {switch}")
     return {
         "phase_rms_deg": states.phase_rms_deg(gains),
         "gain_rms_db": states.gain_rms_db(gains),
         "gain_mean_db": states.gain_mean_db(gains),
+        "state_switch_ns": max(switches) * 1e9,
     }
 
 

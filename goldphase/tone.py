@@ -30,32 +30,18 @@ def gain(time, output, source, start, stop, frequency=FREQUENCY_HZ):
     return 2 * phasor(time, output, start, stop, frequency) / reference
 
 
-def state_gains(time, output, source, first_state_s, state_s, window_s, count=32):
-    """Gain of each state, taken over the last window_s of its slot."""
-    if window_s > state_s:
-        raise WaveError("the window is longer than a state")
-    gains = []
-    for state in range(count):
-        stop = first_state_s + (state + 1) * state_s
-        gains.append(gain(time, output, source, stop - window_s, stop))
-    return np.array(gains)
+def state_gains(time, output, source, windows):
+    """Gain of each state over its window, a (start, stop) pair in seconds."""
+    return np.array([gain(time, output, source, start, stop) for start, stop in windows])
 
 
-def settle_time(time, output, source, event_s, final_s, gain_floor_db=-12.0, gain_db=0.5, phase_deg=3.0,
-                frequency=FREQUENCY_HZ):
-    """Time from event_s until the one-period gain stays within gain_db and phase_deg of its final value.
+def _last_outside(time, output, source, event_s, stop_s, final, gain_db, phase_deg, frequency):
+    """Last one-period window between event_s and stop_s whose gain lies outside the band about final.
 
-    The final value is taken over the last final_s of the run, and must itself be above gain_floor_db:
-    a chain that is dead (stuck at zero current) settles at once onto a dead value, so no time is given
-    for it and WaveError is raised.
+    Returns (time of that window's end, time of the last window's end).
     """
     period = 1 / frequency
-    end = time[-1]
-    final = gain(time, output, source, end - final_s, end, frequency)
-    final_db = 20 * np.log10(abs(final)) if final != 0 else -np.inf
-    if not final_db > gain_floor_db:
-        raise WaveError(f"final gain {final_db:.1f} dB is below the {gain_floor_db:g} dB floor: the chain is not working")
-    stops = np.arange(event_s + period, end - final_s, period / 4)
+    stops = np.arange(event_s + period, stop_s, period / 4)
     if len(stops) == 0:
         raise WaveError("no time between the event and the final window")
     last_outside = event_s
@@ -68,8 +54,63 @@ def settle_time(time, output, source, event_s, final_s, gain_floor_db=-12.0, gai
         off_deg = abs(np.degrees(np.angle(value / final)))
         if off_db > gain_db or off_deg > phase_deg:
             last_outside = stop
-    if last_outside >= stops[-1]:
+    return last_outside, stops[-1]
+
+
+def drift(time, output, source, start_s, stop_s, frequency=FREQUENCY_HZ):
+    """Change of gain (dB) and phase (deg) from the first to the second half of a window."""
+    middle = (start_s + stop_s) / 2
+    first = gain(time, output, source, start_s, middle, frequency)
+    second = gain(time, output, source, middle, stop_s, frequency)
+    if first == 0 or second == 0:
+        raise WaveError("no tone at the output in the final window")
+    return abs(20 * np.log10(abs(second / first))), abs(np.degrees(np.angle(second / first)))
+
+
+def settle_time(time, output, source, event_s, final_s, gain_floor_db=-12.0, gain_db=0.5, phase_deg=3.0,
+                drift_db=0.1, drift_deg=0.5, frequency=FREQUENCY_HZ):
+    """Time from event_s until the one-period gain stays within gain_db and phase_deg of its final value.
+
+    The final value is taken over the last final_s of the run. It must lie above gain_floor_db, because
+    a chain that is dead (stuck at zero current) settles at once onto a dead value, and it must hold
+    within drift_db and drift_deg from the first half of that window to the second, because a final
+    value taken while the output still moves gives a settling time that is too short. Either failure
+    raises WaveError, so no time is given.
+    """
+    end = time[-1]
+    final = gain(time, output, source, end - final_s, end, frequency)
+    final_db = 20 * np.log10(abs(final)) if final != 0 else -np.inf
+    if not final_db > gain_floor_db:
+        raise WaveError(f"final gain {final_db:.1f} dB is below the {gain_floor_db:g} dB floor: the chain is not working")
+    moved_db, moved_deg = drift(time, output, source, end - final_s, end, frequency)
+    if moved_db > drift_db or moved_deg > drift_deg:
+        raise WaveError(f"the output still moves in the final window ({moved_db:.3f} dB, {moved_deg:.3f} deg "
+                        f"from its first half to its second)")
+    last_outside, last = _last_outside(time, output, source, event_s, end - final_s, final, gain_db, phase_deg, frequency)
+    if last_outside >= last:
         raise WaveError("the output had not settled before the final window")
+    return last_outside - event_s
+
+
+def switch_time(time, output, source, event_s, window, gain_db=0.5, phase_deg=3.0, drift_db=0.1, drift_deg=0.5,
+                frequency=FREQUENCY_HZ):
+    """Time from a state change at event_s until the gain stays within gain_db and phase_deg of the
+    state's value over its window (start, stop).
+
+    WaveError unless that happens before the window opens and the value holds within drift_db and
+    drift_deg across the window.
+    """
+    start, stop = window
+    final = gain(time, output, source, start, stop, frequency)
+    if final == 0:
+        raise WaveError("no tone at the output in the state's window")
+    moved_db, moved_deg = drift(time, output, source, start, stop, frequency)
+    if moved_db > drift_db or moved_deg > drift_deg:
+        raise WaveError(f"the state changed at {event_s * 1e9:.2f} ns had not settled when its window opened "
+                        f"({moved_db:.3f} dB, {moved_deg:.3f} deg across the window)")
+    last_outside, last = _last_outside(time, output, source, event_s, start, final, gain_db, phase_deg, frequency)
+    if last_outside >= last:
+        raise WaveError(f"the state changed at {event_s * 1e9:.2f} ns had not settled when its window opened")
     return last_outside - event_s
 
 

@@ -1,12 +1,10 @@
-# Generates doc/vga_pair_layout.png from build/gds/vga_pair.gds (make layout-plot)
+# Generates doc/CELL_layout.png from build/gds/CELL.gds (make layout-plot)
 
 import os
 import sys
 
 import klayout.lay as lay
 
-GDS = "build/gds/vga_pair.gds"
-PNG = "doc/vga_pair_layout.png"
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 # show the drawing layers of the devices and the wiring only
@@ -14,12 +12,17 @@ SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (
 
 
 def main():
-    if not os.path.exists(GDS):
-        sys.exit(f"{GDS} is missing; run make layout first")
+    if len(sys.argv) != 2:
+        sys.exit("usage: plot.py CELL")
+    cell = sys.argv[1]
+    gds = f"build/gds/{cell}.gds"
+    png = f"doc/{cell}_layout.png"
+    if not os.path.exists(gds):
+        sys.exit(f"{gds} is missing; run make layout first")
 
-    print(f"reading {GDS}")
+    print(f"reading {gds}")
     view = lay.LayoutView()
-    view.load_layout(GDS, True)
+    view.load_layout(gds, True)
     view.load_layer_props(LAYERS)
     view.max_hier()
 
@@ -31,8 +34,11 @@ def main():
     view.set_config("text-visible", "false")
     view.zoom_fit()
 
-    view.save_image(PNG, 1600, 240)
-    print(f"wrote {PNG} ({os.path.getsize(PNG) // 1024} kB)")
+    # keep the picture's shape, 1600 pixels on its long side
+    box = view.box()
+    scale = 1600 / max(box.width(), box.height())
+    view.save_image(png, max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))
+    print(f"wrote {png} ({os.path.getsize(png) // 1024} kB)")
 
 
 if __name__ == "__main__":

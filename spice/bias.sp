@@ -25,7 +25,8 @@ xout_drv idrv vp vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=1 nf=8 ad=41.76 as=41.7
 * A 1:4 copy of the core current holds sense high while the core runs. With the core off,
 * sense falls and xinject feeds current into vn. The start-up holds no state, so it cannot
 * disarm whatever the order of supply and bias_en, and it only ever pushes towards the running point.
-xsense_copy sense vp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 nf=2 ad=5.22 as=5.22 pd=18.58 ps=18.58
+* one 18 um finger, the finger of every other PMOS in the mirror row
+xsense_copy sense vp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 * two L 8 devices in series, the longest the models cover: a few uA against the copy's 10 uA
 xsense_load sense vdd sense_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsense_stack sense_stack vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -33,8 +34,8 @@ xsense_stack sense_stack vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=
 xinject inject sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinject_enable vn enable_b inject vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* enable inverter
-xinv_p enable_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* enable inverter, hvt PMOS for less leakage in deep sleep
+xinv_p enable_b bias_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_n enable_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * deep-sleep clamps
@@ -44,6 +45,4 @@ xcut_buf ibuf enable_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 a
 xcut_dac idac enable_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcut_drv idrv enable_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire estimate; the parent carries the long bias lines
-cwire_vp vp vss 20f
 .ends bias

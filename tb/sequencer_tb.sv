@@ -287,6 +287,75 @@ module sequencer_tb;
     expect_rise(active_edge + READY_STEP, READY, "ready");
     sleep();
 
+    // Precharge is the OR of the start-wait pulse and the active pulse
+    scenario = "active asked in the last cycle of a keep-alive start";
+    set_mode(2'b01);
+    start_edge = next_edge();
+    step(START_CYCLES - 1);
+    set_mode(2'b11);
+    active_edge = next_edge();
+    step(10);
+    expect_low_until(start_edge + ACTIVE_EDGE - 1, start_edge, PRE, "precharge");
+    expect_rise(start_edge + ACTIVE_EDGE, PRE, "precharge");
+    if (active_edge != start_edge + START_CYCLES - 1) fail("the active request missed the last cycle of the wait");
+    for (int e = start_edge + ACTIVE_EDGE; e < active_edge + PRECHARGE_CYCLES; e++)
+      expect_at(e, PRE, 1'b1, "precharge");
+    expect_fall(active_edge + PRECHARGE_CYCLES, PRE, "precharge");
+    expect_rise(active_edge, RF, "rf_en");
+    expect_rise(active_edge + READY_STEP, READY, "ready");
+    sleep();
+
+    // rf_en rises PRECHARGE_CYCLES before the start wait ends
+    scenario = "rf_en ahead of the end of the start wait";
+    set_mode(2'b11);
+    start_edge = next_edge();
+    step(START_CYCLES + 5);
+    expect_rise(start_edge + START_CYCLES - PRECHARGE_CYCLES, RF, "rf_en");
+    expect_at(start_edge + START_CYCLES - 1, READY, 1'b0, "ready");
+    sleep();
+
+    // The first wake after a reset released in deep sleep comes two edges late
+    scenario = "first wake after a reset released in deep sleep";
+    pulse_reset(1.0, 2);
+    set_mode(2'b11);
+    start_edge = next_edge();
+    step(START_CYCLES + 10);
+    expect_low_until(start_edge + 1, start_edge, BIAS, "bias_en");
+    expect_rise(start_edge + 2, BIAS, "bias_en");
+    expect_rise(start_edge + 2 + ACTIVE_EDGE, RF, "rf_en");
+    sleep();
+
+    // 11 to 01 changes one bit, so no edge can sample deep sleep
+    // The change moves across the cycle but stays clear of the edges, where the unit delays of
+    // the gate-level cells would sample it an edge later than the reference model.
+    scenario = "active as 11 to keep-alive at points across the cycle";
+    set_mode(2'b01);
+    step(START_CYCLES + 2);
+    for (int offset = 0; offset <= 20; offset++) begin
+      set_mode(2'b11);
+      step(READY_STEP + 2);
+      start_edge = next_edge();
+      #(0.8 + offset * 0.6);
+      mode[1] = 1'b0;
+      step(3);
+      for (int e = start_edge - 1; e < edge_index; e++) expect_at(e, BIAS, 1'b1, "bias_en");
+      expect_at(edge_index - 1, RF, 1'b0, "rf_en");
+    end
+
+    // 10 to 01 with the bits either side of an edge is sampled as deep sleep
+    scenario = "active as 10 to keep-alive straddling an edge";
+    set_mode(2'b10);
+    step(READY_STEP + 2);
+    start_edge = next_edge();
+    #14.5;
+    mode[1] = 1'b0;
+    #8;
+    mode[0] = 1'b1;
+    step(2);
+    expect_fall(start_edge, BIAS, "bias_en");
+    expect_rise(start_edge + 1, BIAS, "bias_en");
+    sleep();
+
     // Every mode change from every point of the start wait
     wait_points = '{0, 1, START_CYCLES / 2, ACTIVE_EDGE - 2, ACTIVE_EDGE - 1, ACTIVE_EDGE, ACTIVE_EDGE + 1,
                     START_CYCLES - 1, START_CYCLES, START_CYCLES + 1, START_CYCLES + 5};

@@ -78,5 +78,5 @@ def test_rows_of_the_chosen_benches_without_mismatch():
 
 def test_configuration_follows_its_include():
     corners, rows = crossings.read_config(crossings.CONFIG)
-    assert "ss_low_rc" in corners and "tt" not in corners
+    assert "ss_cold_rlow_clow" in corners and "tt" not in corners
     assert {"bias_loop_gain", "keepalive_s11", "phase_error_rms"} <= {row["name"] for row in rows}

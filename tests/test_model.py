@@ -191,15 +191,49 @@ def test_truncated_block_run_fails(tmp_path):
         blockruns.load(tmp_path)
 
 
+# Stage parts taken from the parent
+
+def test_stage_run_carries_the_parent_inductors():
+    buffer = next(one for one in blockruns.FIXTURES if one.name == "buffer")
+    lines = blockruns.part_lines(buffer)
+    assert lines == ["xtune_buffer buffer_in buffer_gbias lumped_inductor l=4n",
+                     "xshunt_buffer vdd buffer_out lumped_inductor l=9n"]
+
+
+def test_stage_part_missing_from_the_parent_fails(tmp_path):
+    parent = tmp_path / "goldphase.sp"
+    parent.write_text(".subckt goldphase rf_in rf_out vdd vss\n"
+                      "xbuffer rf_in rf_out ibuf buffer_gbias rf_en precharge vdd vss buffer\n"
+                      ".ends goldphase\n")
+    buffer = next(one for one in blockruns.FIXTURES if one.name == "buffer")
+    with pytest.raises(netlist.NetlistError, match="xtune_buffer"):
+        blockruns.part_lines(buffer, parent=parent)
+
+
+def test_stage_part_on_an_inner_net_fails(tmp_path):
+    parent = tmp_path / "goldphase.sp"
+    parent.write_text(".subckt goldphase rf_in rf_out vdd vss\n"
+                      "xbuffer rf_in rf_out ibuf buffer_gbias rf_en precharge vdd vss buffer\n"
+                      "xtune_buffer rf_in elsewhere lumped_inductor l=4n\n"
+                      "xshunt_buffer vdd rf_out lumped_inductor l=9n\n"
+                      ".ends goldphase\n")
+    buffer = next(one for one in blockruns.FIXTURES if one.name == "buffer")
+    with pytest.raises(netlist.NetlistError, match="elsewhere"):
+        blockruns.part_lines(buffer, parent=parent)
+
+
 # Network from the parent
 
 def test_network_follows_the_parent(recorded):
     params, _ = recorded
     lines, notes = model.network(params, 1.8)
     _, found = netlist.instances(model.PARENT, "goldphase")
-    modules = [instance for instance in found if instance.cell in model.MODULES]
+    modules = [instance for instance in found
+               if instance.cell in model.MODULES and instance.name not in blockruns.STAGE_PARTS]
     assert sum(line.startswith("n") for line in lines) == len(modules)
     assert any("xbias" in note for note in notes)
+    # the stages carry their own tuning and shunt inductors
+    assert sum("carried by the module" in note for note in notes) == 4
     assert ".ends goldphase" in lines
 
 

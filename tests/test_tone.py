@@ -32,7 +32,8 @@ def test_state_gains_follow_the_schedule():
     slot = np.clip(((time - 2e-9) // 2.5e-9).astype(int), 0, 3)
     phases = np.radians(np.array([0, -11.25, -22.5, -33.75]))[slot]
     output = 0.5 * np.cos(2 * np.pi * F0 * time + phases)
-    gains = tone.state_gains(time, output, source, 2e-9, 2.5e-9, 1.5e-9, count=4)
+    windows = [(2e-9 + (k + 1) * 2.5e-9 - 1.5e-9, 2e-9 + (k + 1) * 2.5e-9) for k in range(4)]
+    gains = tone.state_gains(time, output, source, windows)
     assert np.degrees(np.angle(gains / gains[0])) == pytest.approx([0, -11.25, -22.5, -33.75], abs=0.2)
 
 
@@ -53,6 +54,57 @@ def test_settle_time_of_known_envelope():
     time, output, source = envelope_wave(lambda t: 0.25 * (1 - np.exp(-np.maximum(t - event, 0) / tau)))
     value = tone.settle_time(time, output, source, event, 10e-9)
     assert value == pytest.approx(-tau * np.log(1 - 10 ** (-0.5 / 20)), abs=1e-9)
+
+
+def test_drifting_final_window_gives_no_time():
+    # 1% a nanosecond still, 0.17 dB across a 20 ns final window
+    time, output, source = envelope_wave(lambda t: 0.25 * (1 + 0.01 * np.maximum(t - 20e-9, 0) / 1e-9))
+    with pytest.raises(WaveError, match="still moves"):
+        tone.settle_time(time, output, source, 20e-9, 20e-9)
+
+
+def test_drift_of_known_step():
+    # phase steps by 1 deg halfway through the window
+    time = uneven_time(40e-9)
+    phase = np.radians(-1.0) * (time > 30e-9)
+    output = 0.25 * np.cos(2 * np.pi * F0 * time + phase)
+    moved_db, moved_deg = tone.drift(time, output, np.cos(2 * np.pi * F0 * time), 20e-9, 40e-9)
+    assert moved_deg == pytest.approx(1.0, abs=0.05)
+    assert moved_db == pytest.approx(0.0, abs=0.01)
+
+
+def switching_wave(tau_early, tau_late, change=20e-9, stop=60e-9):
+    """A state change at 20 ns: the phase moves by 30 deg with a time constant of tau_early,
+    and the gain by 3 dB with tau_late."""
+    time = uneven_time(stop)
+    after = np.maximum(time - change, 0)
+    phase = np.radians(-30.0) * (time > change) * (1 - np.exp(-after / tau_early))
+    amplitude = 0.25 * (1 + (10 ** (3 / 20) - 1) * (time > change) * (1 - np.exp(-after / tau_late)))
+    return time, amplitude * np.cos(2 * np.pi * F0 * time + phase), np.cos(2 * np.pi * F0 * time)
+
+
+def test_switch_time_of_known_change():
+    # the gain sets it: a 3 dB step is within 0.5 dB after tau ln(0.4125 / 0.0557)
+    time, output, source = switching_wave(1e-9, 3e-9)
+    value = tone.switch_time(time, output, source, 20e-9, (50e-9, 55e-9))
+    expected = 3e-9 * np.log((10 ** (3 / 20) - 1) / (10 ** (3 / 20) - 10 ** (2.5 / 20)))
+    assert value == pytest.approx(expected, abs=0.25e-9)
+
+
+def test_switch_time_phase_and_gain_in_both_orders():
+    # the slower of the two settles the switch, whichever it is
+    time, output, source = switching_wave(3e-9, 0.5e-9)
+    slow_phase = tone.switch_time(time, output, source, 20e-9, (50e-9, 55e-9))
+    time, output, source = switching_wave(0.5e-9, 3e-9)
+    slow_gain = tone.switch_time(time, output, source, 20e-9, (50e-9, 55e-9))
+    assert slow_phase == pytest.approx(3e-9 * np.log(30 / 3), abs=0.25e-9)
+    assert slow_gain > 2e-9
+
+
+def test_switch_not_settled_before_window_fails():
+    time, output, source = switching_wave(1e-9, 10e-9)
+    with pytest.raises(WaveError, match="not settled"):
+        tone.switch_time(time, output, source, 20e-9, (26e-9, 28e-9))
 
 
 def test_dead_chain_gives_no_time():

@@ -1,18 +1,7 @@
 # Device cells for the VGA pair
 
-set out build/gds/devices
-file mkdir $out
-
-# draw one device into its own cell and write it as GDS
-proc device {name kind params} {
-    global out
-    load $name
-    box 0 0 0 0
-    sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $params]
-    select top cell
-    gds write $out/$name.gds
-    puts "wrote $out/$name.gds"
-}
+source layout/device.tcl
+set out build/gds/devices/vga_pair
 
 # DAC unit
 # The drains of the pair and the cascodes (odd stripes) get m1 over their upper half only.
