@@ -111,17 +111,24 @@ Slow tail after turn-on
    their gates, which lifted idac by about 0.1 V (848 to 955 mV at tt),
    and the 30 tails' gates and the reference's 1/gm (about 1.25 kohm) let
    it decay over about 15 ns, while the gain tracked it. The bias block
-   now carries a MOS capacitor on idac (nfet_01v8, 80 um by 4 um) driven
+   now carries a MOS capacitor on idac (nfet_01v8, 70 um by 4 um) driven
    from an inverter of rf_en. It enters inversion as the tails leave
    triode and takes back about the same charge, so the step nearly
-   cancels, and it tracks the tails over process because both are thin-
-   oxide NMOS channels. Scratch runs of the chain with sources on rf_en
-   and precharge (signoff sim at each corner, settling from rf_en to
-   within 0.5 dB and 3 deg of the value 240 to 260 ns later) gave 6.2 ns at
-   tt (24.1 ns without it), 10.3 ns at ss_cold (21.2), 10.4 ns at ss_hot
-   (24.7), 6.8 ns at ff_cold (21.8) and 6.4 ns at ff_hot (27.0). The slow
-   corners are a little over-compensated (idac dips by about 60 mV for a
-   few ns), because their steering gates rise later than the inverter.
+   cancels, and it tracks the tails over process because both are
+   thin-oxide NMOS channels. Scratch runs of the chain with sources on
+   rf_en and precharge (signoff sim, settling from rf_en to within 0.5 dB
+   and 3 deg of the value 240 to 260 ns later) set its size. Without it
+   the output settled 24.1 ns after rf_en at tt, 21.2 ns at ss_cold,
+   24.7 ns at ss_hot, 21.8 ns at ff_cold and 27.0 ns at ff_hot. At 70 um it
+   settled in 5.6, 9.6 and 8.6 ns at tt, ss_cold and ss_hot, and at 80 um
+   in 6.8 and 6.4 ns at ff_cold and ff_hot (70 um was not run there). At
+   60 um tt took 11.3 ns, and at 80 um the slow corners were
+   over-compensated (idac dipped by about 60 mV for a few ns, because
+   their steering gates rise later than the inverter). The wake bench,
+   with the gate-level sequencer and the bias block as schematic, then
+   read 25.9 ns at tt and 31.3 ns at ss_cold from the mode pin (42.6 and
+   46.6 ns before), and the deepwake bench's ready margin at ss_cold grew
+   from 33.0 to 49.8 ns.
 
 Hybrids over the four pairings of res and cap
    The kit moves res_generic_po and the MIM capacitance independently.
@@ -247,6 +254,39 @@ SPDT loss with wire resistance
 
 Benches
 -------
+
+Function bench read quadrant changes while they slewed
+   The bench held every state 8 ns and read its last 4 ns, while a
+   quadrant change moves the SPDT gates through their 11 kohm gate
+   resistors, so states 8, 16 and 24 were read while the output still
+   moved. The bench now holds a state that changes the quadrant for 16 ns
+   and every other state for 7 ns, reads the last 2.5 ns of each, and
+   prints state_switch_ns, the worst time from a state change to within
+   0.5 dB and 3 deg of the state's value. Its post refuses a run in which
+   a state has not settled when its window opens, or moves by more than
+   0.1 dB or 0.5 deg across the window. At ss_cold a quadrant change took
+   5.7 to 6.2 ns and a change of weights 2.5 to 3.6 ns (signoff sim of the
+   bench with 22 ns quadrant states, before the hold was cut to 16 ns).
+
+Wake final value taken while the output drifted
+   The wake and deepwake benches took their final value 90 to 110 ns
+   after the change while the gain still fell, so the wake read short.
+   Their post now refuses a run whose final window moves by more than
+   0.1 dB or 0.5 deg from its first half to its second. With the tail of
+   idac compensated (see Blocks) the output settles within about 30 ns,
+   so both benches stop 90 ns (wake, from the mode pin) and 80 ns
+   (deepwake, from rf_en) after the change and take the last 20 ns.
+
+Supply bench ran 2.6 us
+   The supply bench ran the gate-level start from deep sleep and then
+   active, keep-alive and deep sleep again, 128 clock periods in all. It
+   now measures deep sleep first, straight from the operating point with
+   the sequencer in reset's deep sleep and its clock gate closed, then
+   asks for active (as 11), and keep-alive last, each over four whole
+   clock periods, and stops after 95 periods. The start count check on
+   the gate-level netlist is unchanged. At ff_hot it read 0.52 uA of deep
+   sleep current, 101.0 mW active and 0.80 mA in keep-alive, in 316 s of
+   CPU under load.
 
 The bias loop cannot be cut from a bench
    ngspice 45 places the 0 V sources of ``.probe`` only on top-level

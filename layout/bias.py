@@ -8,7 +8,8 @@ from draw import (LABEL, M1, M2, M3, NSDM, NWELL, PSDM, VIA2, box, label, place,
 DEVICES = "build/gds/devices/bias"
 OUTPUT = "build/gds/bias.gds"
 
-NEEDED = {"p_unit", "p_single", "n_unit", "degen", "n_long", "p_inject", "p100", "p100_hvt", "n050", "n100", "n200"}
+NEEDED = {"p_unit", "p_single", "n_unit", "degen", "n_long", "p_inject", "p100", "p100_hvt", "n050", "n100", "n200",
+          "p400_hvt", "comp"}
 
 PITCH = 3.4
 
@@ -261,6 +262,69 @@ def strip(top, devices, joins):
     return x0
 
 
+# Charge compensation of idac, below the strip
+
+# MOS capacitor, then the rf_en inverter beside the channel
+X_COMP, X_COMP_N, X_COMP_P = 40.0, 56.6, 58.6
+Y_COMP, Y_COMP_PTAP, Y_COMP_NTAP = -6.0, -12.2, -3.0
+
+# m2 lines across the devices, offsets from their centre line
+COMP_TRACKS = {"vdd": 1.5, "comp_drive": 0.5, "vss": -0.5, "rf_en": -3.2}
+
+
+def compensation(top, devices, joins):
+    cap, inv_n, inv_p = devices["comp"], devices["n200"], devices["p400_hvt"]
+    place(top, cap, X_COMP, Y_COMP)
+    place(top, inv_n, X_COMP_N, Y_COMP)
+    place(top, inv_p, X_COMP_P, Y_COMP)
+
+    # Run the gate straight up to the strip's idac track, just right of the strip. That keeps
+    # the capacitor on one short riser and its wiring clear of the mirror rows.
+    gx = (cap.top_pads[-1][0] + cap.top_pads[-1][2]) / 2
+    vy = cap.gate_stack(top, X_COMP, Y_COMP, +1, gx)
+    riser(top, X_COMP + gx, vy, strip_y("idac"))
+
+    # tie capacitor stripes and inverter drains to comp_drive
+    drive = Y_COMP + COMP_TRACKS["comp_drive"]
+    cap.sd_bar(top, X_COMP, Y_COMP, 0, COMP_TRACKS["comp_drive"], every=True)
+    via1(top, X_COMP_N + inv_n.stripes[0], drive)
+    via1(top, X_COMP_P + inv_p.stripes[0], drive)
+    track(top, drive, X_COMP + cap.stripes[0], X_COMP_P + inv_p.stripes[0])
+
+    # run the inverter sources to the channel
+    for net, device, x in (("vss", inv_n, X_COMP_N), ("vdd", inv_p, X_COMP_P)):
+        y = Y_COMP + COMP_TRACKS[net]
+        via1(top, x + device.stripes[1], y)
+        track(top, y, x + device.stripes[1], channel_x(net))
+        joins[net].append(y)
+
+    # join the gates on the rf_en line below
+    y_rf_en = Y_COMP + COMP_TRACKS["rf_en"]
+    for device, x in ((inv_n, X_COMP_N), (inv_p, X_COMP_P)):
+        riser(top, x, device.gate_stack(top, x, Y_COMP, -1, 0.0), y_rf_en)
+    track(top, y_rf_en, X_COMP_N, X_COMP_P)
+    label(top, M2, "rf_en", X_COMP_N, y_rf_en)
+
+    # draw the PMOS n-well and its n-tap
+    x0, x1 = X_COMP_P - 0.7, X_COMP_P + 0.9
+    tap_row(top, x0, x1, Y_COMP_NTAP, NSDM)
+    box(top, NWELL, x0 - 0.3, Y_COMP - 2.6, x1 + 0.3, Y_COMP_NTAP + 0.7)
+    tap_tie(top, X_COMP_P + 0.6, Y_COMP_NTAP)
+    via1(top, X_COMP_P + 0.6, Y_COMP_NTAP)
+    track(top, Y_COMP_NTAP, X_COMP_P + 0.6, channel_x("vdd"))
+    joins["vdd"].append(Y_COMP_NTAP)
+
+    # tie the p-tap row under the capacitor and NMOS
+    x0, x1 = X_COMP + cap.diff[0], X_COMP_N + 0.7
+    tap_row(top, x0, x1, Y_COMP_PTAP)
+    ties = [x0 + 0.3 + 5.0 * k for k in range(int((x1 - x0 - 0.6) / 5.0) + 1)] + [x1 - 0.3]
+    for x in ties:
+        tap_tie(top, x, Y_COMP_PTAP)
+        via1(top, x, Y_COMP_PTAP)
+    track(top, Y_COMP_PTAP, ties[0], channel_x("vss"))
+    joins["vss"].append(Y_COMP_PTAP)
+
+
 def build():
     devices = read_devices(DEVICES, NEEDED)
     top = gdstk.Cell("bias")
@@ -269,6 +333,7 @@ def build():
     pmos_row(top, devices, joins)
     nmos_row(top, devices, joins)
     x0 = strip(top, devices, joins)
+    compensation(top, devices, joins)
 
     # channel lines, with a via onto each track of their net
     for net, ys in joins.items():
@@ -283,12 +348,11 @@ def build():
     for net in ("vn", "vp"):
         net_label(top, M3, net, channel_x(net), max(joins[net]))
 
-    # Give rf_en and precharge pads of their own. The cell does not use them,
+    # Give precharge a pad of its own. The cell does not use it,
     # but every port of the schematic needs a pin.
-    for index, net in enumerate(("rf_en", "precharge")):
-        x, y = x0 - 1.2, strip_y("bias_en") + 1.2 * index + 1.2
-        box(top, M2, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-        label(top, M2, net, x, y)
+    x, y = x0 - 1.2, strip_y("bias_en") + 2.4
+    box(top, M2, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    label(top, M2, "precharge", x, y)
 
     write(top, OUTPUT)
 

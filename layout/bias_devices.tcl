@@ -22,4 +22,8 @@ device n050 sky130_fd_pr__nfet_01v8 {w 0.5 l 0.15 nf 1 guard 0}
 device n100 sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 0}
 device n200 sky130_fd_pr__nfet_01v8 {w 2 l 0.15 nf 1 guard 0}
 
+# rf_en inverter and the idac compensation capacitor
+device p400_hvt sky130_fd_pr__pfet_01v8_hvt {w 4 l 0.15 nf 1 guard 0}
+device comp sky130_fd_pr__nfet_01v8 {w 10 l 4 nf 7 guard 0}
+
 quit -noprompt

@@ -34,9 +34,9 @@ def main():
     view.set_config("text-visible", "false")
     view.zoom_fit()
 
-    # keep the picture's shape, 1600 pixels on its long side
+    # keep the picture's shape, 1000 pixels on its long side
     box = view.box()
-    scale = 1600 / max(box.width(), box.height())
+    scale = 1000 / max(box.width(), box.height())
     view.save_image(png, max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))
     print(f"wrote {png} ({os.path.getsize(png) // 1024} kB)")
 

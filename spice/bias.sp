@@ -2,8 +2,9 @@
 .subckt bias bias_en rf_en precharge ibuf idac idrv vdd vss
 
 * junctions: ad = as = 0.29 w, pd = ps = 2 (w/nf + 0.29) ceil(nf/2)
-* rf_en and precharge are not used here. The core and its three outputs run the same in keep-alive
-* and active, so the stage gate-bias lines never move, and the block has no filter of its own to bypass.
+* precharge is not used here. The core and its three outputs run the same in keep-alive and
+* active, so the stage gate-bias lines never move, and the block has no filter of its own to
+* bypass. rf_en only drives the charge compensation of idac.
 
 * beta multiplier
 * gm/ID 14, L 1, 50 uA
@@ -37,6 +38,15 @@ xinject_enable vn enable_b inject vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad
 * enable inverter, hvt PMOS for less leakage in deep sleep
 xinv_p enable_b bias_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_n enable_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* idac charge compensation
+* In keep-alive the VGA tails sit in triode, and on waking they give back part of their
+* channel charge onto idac. This MOS capacitor, driven from an inverter of rf_en, enters
+* inversion at the same moment and takes back about as much, so idac barely steps.
+xcomp_inv_p comp_drive rf_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcomp_inv_n comp_drive rf_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 70 um by 4 um, thin oxide like the tails, so the two charges track over process
+xcomp comp_drive idac comp_drive vss sky130_fd_pr__nfet_01v8 w=70 l=4 nf=7 ad=20.3 as=20.3 pd=82.32 ps=82.32
 
 * deep-sleep clamps
 xcut_vp vp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -7,8 +7,11 @@ is weighted ahead of passive interpolation: two current-steering VGAs weight a
 differential copy of the signal with rounded cos and sin codes, and lumped quadrature
 hybrids interpolate between them inside one quadrant, so every active stage works
 between 50 ohm ports and the quadrature is set by passives. The whole chain is built
-at transistor level as ngspice netlists, and the VGA pair, the core that sets the
-weights, is drawn. Every chain bench simulates the VGA pair from its extracted layout.
+at transistor level as ngspice netlists, and every active block is drawn: the VGA pair,
+the two SPDTs, the input buffer, the output driver and the bias generator. Every chain
+bench simulates those five from their extracted layouts. The hybrids (whose inductors
+are lumped models), the lumped inductors, and the parent's DC blocks, terminations and
+decoupling stay schematic.
 
 ## Block diagram
 
@@ -21,20 +24,21 @@ RF_IN --[L-C]--> [ I  / Q  ] --> [ I or Q ] -C-> [casc] -C-> [ + / - ] -C-> [ A:
 -C- is a 10 pF MIM DC block. Every passive RF node sits at 0 V.
 L-C is a series 7 nH and 0.625 pF MIM input match, which holds S11 over the MIM corners.
 bias (constant gm, start-up, keep-alive, deep sleep) feeds the buffer, the VGA pair and the driver.
+Drawn and extracted: spdt, buffer, vga_pair, driver, bias. Schematic: the hybrids, L-C, -C-.
 ```
 
 | block | file | function |
 |---|---|---|
-| lumped_inductor | spice/lumped_inductor.sp | inductor with a Q of 15 at 2.45 GHz, outside the drawn core |
+| lumped_inductor | spice/lumped_inductor.sp | inductor with a Q of 15 at 2.45 GHz, outside the drawn blocks |
 | hybrid90_lp | spice/hybrid90_lp.sp | low-pass lumped branch-line, splits I and Q |
-| spdt | spice/spdt.sp | absorptive NMOS SPDT with its select inverter |
-| buffer | spice/buffer.sp | cascode input buffer, 8 mA, 55 ohm input termination |
+| spdt | spice/spdt.sp, layout/spdt.py | absorptive NMOS SPDT with its select inverters, drawn |
+| buffer | spice/buffer.sp, layout/buffer.py | cascode input buffer, 8 mA, 55 ohm input termination, drawn |
 | hybrid180 | spice/hybrid180.sp | lumped rat-race, 4.6 nH and 0.92 pF, 270-degree arm as a high-pass pi |
 | vga_pair | spice/vga_pair.sp, layout/vga_pair.py | two differential current-steering VGAs with 4-bit DACs, 24 mA, drawn |
 | hybrid90_hp | spice/hybrid90_hp.sp | high-pass lumped branch-line, the interpolators |
-| driver | spice/driver.sp | cascode output driver, 14 mA |
-| bias | spice/bias.sp | constant-gm reference with start-up and deep-sleep cut |
-| goldphase | spice/goldphase.sp | the whole chain with its input match, DC blocks, terminations, VGA input tuning and decoupling |
+| driver | spice/driver.sp, layout/driver.py | cascode output driver, 14 mA, drawn |
+| bias | spice/bias.sp, layout/bias.py | constant-gm reference with start-up, deep-sleep cut and the charge compensation of idac, drawn |
+| goldphase | spice/goldphase.sp | the whole chain with its input match, DC blocks, terminations, the stages' tuning and shunt inductors, and decoupling |
 
 ## Pins and states
 
@@ -52,26 +56,47 @@ wa = round(15 cos(11.25 i deg)) and wb = round(15 sin(11.25 i deg)). State k lag
 state 0 by 11.25 k degrees. Rounding alone leaves 0.35 deg RMS phase error and
 0.23 dB RMS gain error.
 
+## Modes
+
+In deep sleep the bias core is off and every gate is pulled to its off rail. Keep-alive
+turns the stage currents off and keeps the bias core, the bias lines and the stages' gate
+biases at their active levels, and the resistive terminations keep both ports matched.
+Active runs the full current. Waking from keep-alive therefore only switches the stage
+currents on, and the sequencer's precharge pulse bypasses the bias filters while they do.
+
 ## Layout
+
+Each drawn block is a short gdstk script in layout/ that places device cells, which the
+kit's Magic generators make in the build (layout/BLOCK_devices.tcl), and wires them with
+the primitives of layout/draw.py. `make layout` draws all five and `make extract`
+extracts them with Magic (layout/extract.tcl), capacitance only, with the fingers of each
+device merged. signoff matches each extraction to its schematic and compares its
+capacitance with signoff's own extraction, and every chain bench simulates it.
 
 ![vga_pair layout](doc/vga_pair_layout.png)
 
-layout/vga_pair.py draws the VGA pair with gdstk, from device cells that the kit's
-Magic generators make in the build (layout/devices.tcl). The 30 DAC units of both VGAs
-form one row of 32 columns, a dummy at each end, in a common-centroid order that
-interleaves A and B, so the bit ratios and the A to B ratio match. The two LSB units
-sit half a pitch either side of the centre. Each column is
-mirrored about the vss line under the tails, with the input pair and the steering
-cascodes of side p above it and side n below, so the input lines (in_p, in_n) and the
-four output lines run symmetric across the array on metal 4, with a vdd line between the
-A and B outputs. The bit drivers and the enable buffer sit on the left, and the
-reference, replica, terminations, gate-bias load and its 5 pF decoupling on the right.
-The cell is 527 by 70 um. The tuning inductors of the VGA inputs are lumped models, so
-they sit in the parent, between the inputs and the gate_bias pin.
+The VGA pair's 30 DAC units form one row of 32 columns, a dummy at each end, in a
+common-centroid order that interleaves A and B, so the bit ratios and the A to B ratio
+match. Each column is mirrored about the vss line under the tails, with side p above it
+and side n below, so the input and output lines run symmetric across the array on metal 4,
+with a vdd line between the A and B outputs. The cell is 527 by 70 um.
 
-layout/extract.tcl extracts the drawn cell with Magic, capacitance only, and merges the
-fingers of each device. signoff matches that netlist to the schematic and compares its
-capacitance with signoff's own extraction, and every chain bench simulates it.
+| block | matching | size |
+|---|---|---|
+| spdt | throw 1 is throw 0 reflected about the common line (series switch, absorber, termination and gate resistors), so I and Q, and sides p and n, see one path | 39.6 by 37.2 um |
+| buffer | the cascode row sits directly above the common-source row, each drain stripe under a cascode source stripe, sources strapped to a wide vss bus over a tap row, the 1:80 replica at the end of the common-source row | 72.3 by 120.0 um |
+| driver | the buffer's drawing at the driver's sizes (140 fingers, 1:140 replica) | 85.9 by 117.6 um |
+| bias | the core's PMOS pair and the three output mirrors share one centroid in one row with dummies at the ends, the 1:4 NMOS pair is common-centroid with dummies and the degeneration resistor beside it, the idac charge compensation apart below | 73.6 by 67.7 um |
+
+![spdt layout](doc/spdt_layout.png)
+![buffer layout](doc/buffer_layout.png)
+![driver layout](doc/driver_layout.png)
+![bias layout](doc/bias_layout.png)
+
+The lumped inductors are models, so they sit in the parent: the VGA inputs' tuning
+inductors between the inputs and the gate_bias pin, and the buffer's and driver's input
+tuning (to their gbias pins) and drain shunt inductors. The drawn blocks carry no wire
+estimates of their own; the parent keeps its estimates of the routes between blocks.
 
 ## Results at typical
 
