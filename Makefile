@@ -64,7 +64,8 @@ build/gds/%.gds: layout/%.py layout/%_devices.tcl layout/device.tcl layout/draw.
 	$(PYTHON) layout/$*.py
 
 # the driver is the buffer's drawing at its own sizes
-build/gds/driver.gds: layout/buffer.py
+build/gds/driver.gds: layout/buffer.py layout/stage_devices.tcl
+build/gds/buffer.gds: layout/stage_devices.tcl
 
 .PRECIOUS: build/gds/%.gds build/pex/%.spice
 

@@ -200,23 +200,23 @@ def test_stage_run_carries_the_parent_inductors():
                      "xshunt_buffer vdd buffer_out lumped_inductor l=9n"]
 
 
-def test_stage_part_missing_from_the_parent_fails(tmp_path):
+def parent_with(tmp_path, *lines):
     parent = tmp_path / "goldphase.sp"
-    parent.write_text(".subckt goldphase rf_in rf_out vdd vss\n"
-                      "xbuffer rf_in rf_out ibuf buffer_gbias rf_en precharge vdd vss buffer\n"
-                      ".ends goldphase\n")
+    parent.write_text("\n".join([".subckt goldphase rf_in rf_out vdd vss",
+                                  "xbuffer rf_in rf_out ibuf buffer_gbias rf_en precharge vdd vss buffer",
+                                  *lines, ".ends goldphase", ""]))
+    return parent
+
+
+def test_stage_part_missing_from_the_parent_fails(tmp_path):
     buffer = next(one for one in blockruns.FIXTURES if one.name == "buffer")
     with pytest.raises(netlist.NetlistError, match="xtune_buffer"):
-        blockruns.part_lines(buffer, parent=parent)
+        blockruns.part_lines(buffer, parent=parent_with(tmp_path))
 
 
 def test_stage_part_on_an_inner_net_fails(tmp_path):
-    parent = tmp_path / "goldphase.sp"
-    parent.write_text(".subckt goldphase rf_in rf_out vdd vss\n"
-                      "xbuffer rf_in rf_out ibuf buffer_gbias rf_en precharge vdd vss buffer\n"
-                      "xtune_buffer rf_in elsewhere lumped_inductor l=4n\n"
-                      "xshunt_buffer vdd rf_out lumped_inductor l=9n\n"
-                      ".ends goldphase\n")
+    parent = parent_with(tmp_path, "xtune_buffer rf_in elsewhere lumped_inductor l=4n",
+                         "xshunt_buffer vdd rf_out lumped_inductor l=9n")
     buffer = next(one for one in blockruns.FIXTURES if one.name == "buffer")
     with pytest.raises(netlist.NetlistError, match="elsewhere"):
         blockruns.part_lines(buffer, parent=parent)
