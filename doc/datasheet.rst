@@ -12,10 +12,13 @@ driver delivers the result. A mode sequencer, clocked at 50 MHz from the beam
 controller's clock, turns the bias on and off and tells you when the output
 is ready.
 
-You get the chain as ngspice netlists (spice/), the drawn VGA pair
-(layout/vga_pair.py), the sequencer as synthesisable SystemVerilog
-(rtl/sequencer.sv), a Verilog-A model for system simulation
-(model/goldphase.va) and one Touchstone file a state (``make touchstone``).
+You get the chain as ngspice netlists (spice/), the five drawn active blocks
+(layout/vga_pair.py, layout/spdt.py, layout/buffer.py, layout/driver.py and
+layout/bias.py, each a gdstk script that ``make layout`` runs), the sequencer as
+synthesisable SystemVerilog (rtl/sequencer.sv), a Verilog-A model for system
+simulation (model/goldphase.va) and one Touchstone file a state
+(``make touchstone``). The hybrids, whose inductors are lumped models, and the
+parent's DC blocks, terminations, lumped inductors and decoupling stay schematic.
 
 .. code-block:: text
 
@@ -310,7 +313,7 @@ conductances, charges and transconductances:
      - a conductance and a capacitance between each pair of ports and from each port to
        ground, for sel low and sel high, blended by V(sel)/vdd
    * - stage
-     - buffer, driver
+     - buffer or driver with the parent's tuning and shunt inductors
      - input returning through the gate-bias node, forward transconductance with one pole
        and one zero, reverse conductance and capacitance, output conductance,
        capacitance and shunt coil
@@ -321,8 +324,10 @@ conductances, charges and transconductances:
        V(bit)/vdd, plus the feedthrough with every bit off, each with one pole and one zero
 
 The parameters come from block runs at the corner being judged, through the kit
-models and the netlists that the chain simulates, with the VGA pair from its
-extraction and the bias block attached as in the chain. Each RF port is driven in
+models and the netlists that the chain simulates, with the drawn blocks from their
+extractions and the bias block attached as in the chain. The buffer and driver run
+with the parent's tuning and shunt inductors around them, which their stage module
+carries. Each RF port is driven in
 turn through 1 F while the others sit at AC ground, and ports that float at DC are
 held at 0 V through 1 H. The VGA pair runs with every bit off, each bit on alone,
 and every bit on. res_generic_po and cap_mim_m3_1 run at two sizes each, so every

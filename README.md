@@ -178,7 +178,7 @@ Icarus Verilog, OpenROAD with its flow scripts, the sky130A PDK under $PDK_ROOT 
 `signoff` command are installed there):
 
 ```
-make          # the whole chain at tt: draws and extracts the VGA pair, runs the sparams bench, prints the 32-state table
+make          # the whole chain at tt: draws and extracts the five drawn blocks, runs the sparams bench, prints the 32-state table
 make check    # the tests of the measurement, sizing and table code
 ```
 
@@ -191,38 +191,43 @@ which the wake and supply benches include, and the flip-flop states of keep-aliv
 testbenches and reset test, and `make flow` places, routes and times it with the stock
 OpenROAD flow in build/flow. `make model` compiles the Verilog-A model, and `make model-band`
 and `make model-mc` write its records. `make touchstone` writes one Touchstone file a state
-at tt into build/touchstone. `make layout` writes build/gds/vga_pair.gds, `make extract` its
-netlist, and `make layout-plot` redraws doc/vga_pair_layout.png. `make plots` redraws the
+at tt into build/touchstone. `make layout` writes build/gds/BLOCK.gds of every drawn block,
+`make extract` their netlists in build/pex, and `make layout-plot` redraws their pictures in
+doc/. `make plots` redraws the
 datasheet's other plots from a signoff run. `make sizing` prints every block's device widths
 from its gm/ID targets and the widths that the netlists carry. `make crossings` runs the
 shortest bench of each block at crossed corners that CI does not run (benches/crossings.toml)
 and writes build/crossings/table.md.
 
 The project needs the `signoff` command, which runs the benches at the corners and in
-mismatch, checks the drawn VGA pair's DRC and LVS, holds each figure to the
+mismatch, checks each drawn block's DRC and LVS, holds each figure to the
 specification and prints a verdict as its last line. Only SIGNOFF PASS is signed off.
 What is not met or not built yet is listed in signoff/pending, which CI prints. The
 Python packages are in requirements.txt (NumPy, SciPy, scikit-rf, Matplotlib, pytest, gdstk).
 
 ## Benches
 
-The chain benches run in signoff/goldphase.toml, and the VGA pair's own bench in
-signoff/vga_pair.toml.
+The chain benches run in signoff/goldphase.toml, and each drawn block's own bench in
+its configuration (signoff/vga_pair.toml, spdt.toml, buffer.toml, driver.toml and
+bias.toml), on that block's extraction alone.
 
 | bench | analysis | figures |
 |---|---|---|
 | sparams | AC, 32 states, each port driven in turn, 2.4 to 2.5 GHz and 0.05 to 10 GHz, reduced with scikit-rf | phase_rms_deg gain_rms_db s11_max_db s22_max_db gain_mean_db mu_min |
-| function | transient through all 32 states, demodulated against the input tone | phase_rms_deg |
-| wake | transient through the gate-level sequencer, started in keep-alive by initial conditions on its flip-flops with the chain at its keep-alive operating point, then the mode pin changed 0.5 ns after a clock edge, timed from the pin; no figure unless bias_en stays high and rf_en rises after the next edge | wake_ns ready_margin_ns |
-| deepwake | transient from deep sleep to active with bias_en, precharge, rf_en and ready from sources on the clock edges that the shipped START_CYCLES, PRECHARGE_CYCLES and SETTLE_CYCLES give; time from the output settling to the ready edge | ready_margin_ns |
-| supply | transient through the gate-level sequencer from deep sleep into active, keep-alive and deep sleep, with the clock running, averaged over whole 20 ns periods; its post fails the run unless rf_en and ready rise the shipped numbers of edges after bias_en | active_mw keepalive_ma sleep_ua |
+| function | transient through all 32 states, demodulated against the input tone; a state that changes the quadrant is held 16 ns and every other state 7 ns, and the last 2.5 ns of each is read; no figure unless every state has settled when its window opens | phase_rms_deg state_switch_ns |
+| wake | transient through the gate-level sequencer, started in keep-alive by initial conditions on its flip-flops with the chain at its keep-alive operating point, then the mode pin changed 0.5 ns after a clock edge, timed from the pin, final value 70 to 90 ns after it; no figure unless bias_en stays high, rf_en rises after the next edge and the final window moves by 0.1 dB and 0.5 deg at most | wake_ns ready_margin_ns |
+| deepwake | transient from deep sleep to active with bias_en, precharge, rf_en and ready from sources on the clock edges that the shipped START_CYCLES, PRECHARGE_CYCLES and SETTLE_CYCLES give; time from the output settling to the ready edge, final value 60 to 80 ns after rf_en, refused as in wake if it still moves | ready_margin_ns |
+| supply | transient through the gate-level sequencer: deep sleep from the operating point with the clock running and gated, then the start into active, then keep-alive, each averaged over four whole 20 ns periods; its post fails the run unless rf_en and ready rise the shipped numbers of edges after bias_en | sleep_ua active_mw keepalive_ma |
 | bias | transient: supply ramp, bias_en after deep sleep, bias_en again one clock after it fell mid-start, with the stage bias networks attached | startup_us deep_wake_error_pct |
 | p1db | transient with a stepped input in the maximum-gain state | out_p1db_dbm |
-| hybrids | AC of the three hybrids alone on kit terminations, composed into the ideal 32-state chain | phase_rms_differential_deg |
+| hybrids | AC of the three hybrids alone on kit terminations (the chain's own on the isolated and spare ports), composed into the ideal 32-state chain | phase_rms_differential_deg |
 | dcplan | transient operating point of the passive RF nodes in active mode | rf_node_max_mv termination_max_ua |
 | bias_loop | AC, a test current into each gate line of the bias core, 1 Hz to 10 GHz, stage bias networks attached | loop_gain_max |
 | keepalive | AC in keep-alive, steps 0 and 4 of every quadrant, 2.4 to 2.5 GHz, reduced with scikit-rf | s11_max_db s22_max_db |
 | dac (signoff/vga_pair.toml) | AC of the VGA pair between a 50 ohm differential source and its interpolator loads, codes 0 to 15 of each VGA | inl_max_lsb |
+| spdt (signoff/spdt.toml) | AC of the SPDT between 50 ohm ports, each throw selected in turn | loss_db throw_phase_delta_deg |
+| stage (signoff/buffer.toml, driver.toml) | AC of the stage between 50 ohm ports with the parent's DC blocks, tuning and shunt inductors, 100 uA into ibias | s21_db |
+| bias_core (signoff/bias.toml) | transient, bias_en rising after deep sleep, each output into a copy of its stage's reference device, read after 1 us | ref_min_ua ref_max_ua |
 | model | command: admittance runs of every leaf block, the fit of the Verilog-A model, and the 32 states of the model and of the chain | phase_rms_delta_deg phase_rms_model_deg phase_rms_chain_deg state_phase_delta_max_deg state_gain_delta_max_db |
 | logic | command, once: the sequencer's self-checking testbench against its reference model (RTL, RTL with short counts, gate level) and the reset test (RTL and gate level), in Icarus | failures reset_unknowns |
 | flow | command, once: the stock OpenROAD flow on sky130hd with a 20 ns clock, timed after routing at the slow and fast Liberty corners with a 5% derate | setup_slack_ns hold_slack_ns route_violations |
