@@ -230,11 +230,14 @@ Rounding alone leaves 0.35 deg RMS phase error and 0.23 dB RMS gain error.
 Characteristics
 ---------------
 
-Every figure below comes from the signoff run of .ci/run in a clean clone of commit fdcd027 on 2026-12-21. Least and worst are taken over the
-five corners and, for the mismatch rows, over the ten samples at each of tt and
-ss_cold. Typical is tt. The chain runs the drawn VGA pair from its
-capacitance-only extraction, with every other block as its transistor schematic
-(signoff names this mix schematic). The sequencer runs as its gate-level
+Every figure below comes from the signoff run of .ci/run in a clean clone of
+commit 516def0 on 2026-12-21. Least and worst are taken over the five corners
+and, for the mismatch rows, over the ten samples at each of tt and ss_cold.
+Typical is tt. The chain runs the five drawn blocks (vga_pair, spdt, buffer,
+driver, bias) from their capacitance-only extractions, with the hybrids, the
+lumped inductors, the DC blocks, terminations and decoupling as schematic
+(signoff names this mix schematic). The rows of a drawn block alone run its
+extraction alone. The sequencer runs as its gate-level
 netlist with the kit's cells at transistor level in the wake and supply
 benches; the wake bench starts it in keep-alive from initial conditions on
 its flip-flops, and the supply bench runs its start wait from deep sleep. The
@@ -248,35 +251,58 @@ on the gate-level netlist. A row without a typical figure is judged at one corne
 .. figure:: state_errors.png
 
    Gain and phase error about the 32-state mean at 2.45 GHz, at each corner.
-   From the sparams bench in the signoff run of .ci/run in a clean clone of commit fdcd027 on 2026-12-21.
+   From the sparams bench in the signoff run of .ci/run in a clean clone of commit 516def0 on 2026-12-21.
 
 .. figure:: sparams_tt.png
 
    S21, S11 and S22 of every state at tt, from 0.5 to 5 GHz in 10 MHz steps,
-   from ``make touchstone`` (the sparams bench at tt with fine=1, extracted
-   VGA pair, other blocks schematic).
+   from ``make touchstone`` on commit 516def0 (the sparams bench at tt with
+   fine=1, the five drawn blocks extracted, the hybrids and passives schematic).
+
+The drawn blocks, from ``make layout-plot``:
 
 .. figure:: vga_pair_layout.png
 
-   The drawn VGA pair (527 by 70 um), from ``make layout-plot``.
+   vga_pair, 527 by 70 um.
+
+.. figure:: spdt_layout.png
+
+   spdt, 39.6 by 37.2 um. Throw 1 is throw 0 reflected about the common line.
+
+.. figure:: buffer_layout.png
+
+   buffer, 72.3 by 120.0 um, with its 10 pF gate-bias decoupling below the
+   stage. The driver (85.9 by 117.6 um) is the same drawing at its own sizes.
+
+.. figure:: bias_layout.png
+
+   bias, 73.6 by 67.7 um: the PMOS mirror row, the NMOS core row, the
+   start-up and cut switches, and the idac charge compensation below.
 
 Integration
 -----------
 
 The RF ports are DC-free and need no bias. The lumped inductors are models
-with a Q of 15 at 2.45 GHz and sit outside the drawn core, so you must place
+with a Q of 15 at 2.45 GHz and sit outside the drawn blocks, so you must place
 them (or their real counterparts) with the values in spice/goldphase.sp and the
-hybrid netlists. The chain carries 80 pF of MIM decoupling on vdd.
+hybrid netlists: the input match, the buffer's and driver's input tuning (to
+their gbias pins) and drain shunts, the VGA inputs' tuning, and the hybrids'
+arms. The drawn blocks carry no wire estimates; spice/goldphase.sp holds the
+estimates of the routes between them, and the chain carries 80 pF of MIM
+decoupling on vdd.
 
 The sequencer's netlist in the benches is the yosys netlist of rtl/sequencer.sv
 on sky130_fd_sc_hd cells at transistor level, on the chain's vdd. If you change
 START_CYCLES, keep the wait longer than the worst bias start-up (bias.startup_us)
 plus the settling of the bias filters.
 
-Keep-alive current is reported, not bound: about 0.8 mA at tt and up to
-1.1 mA at ff_hot. Active power rises at ff_hot and 1.98 V, because the
-constant-gm currents rise with the corner (137.9 mW printed by the supply
-bench at ff_hot in the same CI run), and no row bounds it there.
+Keep-alive turns the stage currents off and keeps the bias core, the bias
+lines and the stages' gate biases at their active levels, while the
+terminations keep both ports matched. Its current is reported, not bound:
+0.76 to 0.84 mA over the corners. Active power moves with supply and the res
+corner, because the constant-gm currents scale with the bias resistor: the
+supply bench printed 106.5 mW at ff_cold and 101.0 mW at ff_hot (1.98 V), and
+68.4 to 69.4 mW at 1.62 V, in the same CI run. No row bounds it away from tt.
 
 ``make touchstone`` writes build/touchstone/goldphase_state00.s2p to
 goldphase_state31.s2p, each the chain's S-parameters at tt from 0.5 to 5 GHz
@@ -413,10 +439,16 @@ What was not run
 
 These were not run, so no figure above covers them:
 
-- antenna and density rules on the drawn VGA pair, and wire resistance (the
-  extraction is capacitance only);
-- mismatch at the crossed corners, and the crossed corners for the wake,
-  deepwake and supply benches;
+- antenna and density rules on the five drawn blocks, and wire resistance
+  (every extraction is capacitance only). A resistance extraction of the
+  SPDT's metal and vias alone, outside CI, added about 0.55 ohm to its
+  7.1 ohm on-resistance at ss_hot, which would take its 0.76 dB of loss there
+  to about 0.81 dB against the block's own 0.8 dB row;
+- mismatch at the crossed corners, and the crossed corners for the function,
+  deepwake and supply benches (``make crossings`` runs sparams, hybrids,
+  dcplan, bias, wake, bias_loop and keepalive at 20 crossings, and every row
+  held there; the hybrids row reached 1.798 deg against its 1.8 deg at ff,
+  -40 C with low resistance and high capacitance);
 - a wake to active soon after the start wait has ended: the wake bench starts
   from a settled keep-alive, and the CI run of 8f49203, whose wake bench woke
   ten cycles after the start wait, read the same figures at four corners and

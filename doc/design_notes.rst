@@ -160,7 +160,10 @@ Hybrids over the four pairings of res and cap
       tt and 1.70 to 1.71 deg at ss_cold, ss_hot and ff_cold, and the
       sparams bench 0.84 deg at tt, 2.37 deg at ss_cold, 1.86 deg at
       ss_hot, 1.26 deg at ff_cold and 0.96 deg at ff_hot, with S11 at
-      -17.9 dB or better.
+      -17.9 dB or better. With the five blocks drawn, the signoff run of
+      .ci/run on commit 516def0 gave 2.25 deg at ss_cold, ten mismatch
+      samples there at 2.95 deg at most (against 4.64 deg before and the
+      3.5 deg aimed at), and the hybrids alone 1.71 deg at worst.
    3. Two-section branch-lines for all three hybrids, centred the same
       way, gave 1.24 deg with 0.30 dB of gain error in the nodal model,
       and S11 of the input hybrid alone improved from -9 to -16 dB at
@@ -569,3 +572,119 @@ CI at its 30 minute aim
    spare. Its figures equal the first run's to the last printed digit, but
    for the bias_recovery and dcplan figures at the solver's floor (around
    1e-10), which moved in their second or third digit.
+
+CI at 20 minutes and 7,000 CPU seconds
+   The signed-off chain's CI took 1629 to 1722 s on 8 cores and 9,901 CPU
+   seconds, which a two-core machine could not finish with the drawn blocks
+   and the four-element tile added. Four changes brought it down while
+   every row, corner, mismatch sample and fault stayed in:
+
+   1. The wake tail was removed at its cause (see Blocks), so the wake and
+      deepwake benches stop 90 and 80 ns after the change instead of 110
+      ns, with the drift check in place of the longer run.
+   2. The supply bench measures deep sleep from the operating point first
+      and stops after 95 clock periods instead of 128.
+   3. The function bench holds only the quadrant changes long (255 ns in
+      all against 266 ns).
+   4. The swapped-throws fault reruns the model row instead of the sparams
+      row, and the swapped-capacitors fault the hybrids row instead of the
+      model row. The faults check took 153 s against 209 to 223 s.
+
+   Not changed: at ff_cold every operating point still falls back to
+   gmin stepping. Scratch decks showed that two chained inverters of the
+   kit (the SPDT's select inverters alone) are enough to cause it there,
+   while one inverter converges directly; a larger itl1 did not help.
+
+   .ci/run in a clean clone of commit 516def0 with an empty HOME took
+   1193 s on 8 cores and 6,706 CPU seconds (6,574 user and 132 system,
+   /usr/bin/time), with goldphase SIGNOFF PASS (31 of 31 rows, 3 of 3
+   faults) and the five block configurations SIGNOFF PASS. The time of
+   each run, in seconds, from the first to the last file that it wrote in
+   that CI run (each run is one ngspice on one thread, run side by side
+   with others on the eight cores, so each figure is an upper bound on its
+   CPU time):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+        - ff_hot
+      * - function
+        - 358
+        - 355
+        - 356
+        - 349
+        - 347
+      * - supply
+        - 272
+        - 265
+        - 239
+        - 490
+        - 274
+      * - wake
+        - 177
+        - 186
+        - 164
+        - 156
+        - 153
+      * - deepwake
+        - 66
+        - 62
+        - 65
+        - 66
+        - 62
+      * - sparams
+        - 46
+        - 45
+        - 44
+        - 140
+        - 45
+      * - model
+        - 30
+        - 24
+        - 26
+        - 68
+        - 30
+      * - bias
+        - 27
+        - 29
+        - 27
+        - 27
+        - 25
+      * - dcplan
+        - 20
+        - 21
+        - 22
+        - 26
+        - 24
+      * - keepalive
+        - 7
+        - 6
+        - 6
+        - 18
+        - 6
+      * - bias_loop
+        - 4
+        - 4
+        - 4
+        - 8
+        - 4
+      * - hybrids
+        - 1
+        - 1
+        - 1
+        - 1
+        - 1
+
+   The twenty sparams mismatch samples took 723 s together, p1db 116 s at
+   tt and the flow 103 s once. The drawn blocks' own benches take under
+   1 s a corner (spdt, stage and bias_core), and each of their whole
+   sign-offs 10 to 13 s of wall time; vga_pair's took 83 s. Runs of single
+   benches with /usr/bin/time while working gave CPU times within about
+   25% of these: function 272 s at tt, supply 259 s at tt and 316 s at
+   ff_hot, wake 148 s at tt and 162 s at ss_cold, deepwake 59 s at ss_cold.
+

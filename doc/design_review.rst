@@ -337,3 +337,115 @@ runs its start wait on every rise of bias_en. The reviewer found these cases.
        ``make model-band`` on commit 135636d compared model and chain every
        0.5 GHz: within 0.3 deg RMS from 1 to 5 GHz, and 6.7 deg apart at
        0.5 GHz, where the chain is 95 dB down (doc/model_records.rst).
+
+Review of the signed-off chain
+------------------------------
+
+The signed-off chain was read as at a design review: every netlist, the
+benches and their posts, the model, the sequencer with its benches and
+flow, the layout script, the datasheet and its plots. Its CI run was
+repeated, the sparams bench ran at crossed corners and in mismatch, and a
+separate sequencer bench and array steering were run outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 23
+     - The kit moves res_generic_po and the MIM capacitance independently,
+       while the hybrids were centred on the paired corners. With low
+       resistance and high capacitance the chain gave 4.26 deg at ss
+       (-40 C, 1.62 V), ten mismatch samples up to 4.64 deg, and the
+       hybrids alone 3.15 deg against their 1.8 deg row.
+     - high
+     - The lock's corners hold the four pairings. The hybrids, the isolated
+       port's termination and the spare ports' terminations are centred
+       over them (three attempts in the design notes).
+     - Every row at the five corners (now the four pairings) and mismatch at
+       tt and ss_cold; ``make crossings`` at the other pairings. In the
+       signoff run of .ci/run on commit 516def0: the hybrids alone 1.71 deg
+       worst (ff_cold, 1.70 at ss_cold), the chain 2.25 deg at ss_cold
+       (sparams) and 2.32 deg (function), and ten mismatch samples there 2.95
+       deg at most. ``make crossings`` on commit 621cfe9 met every row at 20
+       crossings, the hybrids row 1.798 deg worst (ff at -40 C with low
+       resistance and high capacitance).
+   * - 24
+     - The function bench held each state 8 ns and read its last 4 ns
+       while the quadrant switches were still slewing, and no figure gave
+       the time to switch states.
+     - medium
+     - Quadrant changes are held 16 ns and other states 7 ns, the post
+       refuses a state that has not settled when its window opens, and
+       state_switch_ns has a row of 20 ns.
+     - ``function.state_switch_ns`` at every corner. In the signoff run of
+       .ci/run on commit 516def0: 4.9 to 7.1 ns (ss_hot), every state settled
+       before its window.
+   * - 25
+     - The wake benches took their final value while the gain still
+       drifted, and the output overshot by about 2 dB after turn-on
+       because the VGA tails return channel charge onto idac.
+     - medium
+     - The posts refuse a final window that moves by more than 0.1 dB or
+       0.5 deg. A MOS capacitor on idac, driven from an inverter of rf_en
+       in the bias block, takes the charge back.
+     - wake and deepwake at every corner. In the signoff run of .ci/run on
+       commit 516def0: wake 26.1 to 31.6 ns (ss_cold), ready margins 49.1 ns
+       (keep-alive) and 49.5 ns (deep sleep) at least, and no final window
+       refused.
+   * - 26
+     - model_agreement compares only the two RMS figures, so per-state
+       differences can cancel.
+     - low
+     - A row of 1 deg on state_phase_delta_max_deg.
+     - ``model.state_phase_delta_max_deg`` at every corner. In the signoff
+       run of .ci/run on commit 516def0: 0.19 deg worst (ff_hot).
+   * - 27
+     - A change from 10 to 01 whose bits straddle an edge is sampled as 00
+       and reruns the start wait.
+     - medium
+     - The datasheet asks for both bits inside the input window and active
+       driven as 11.
+     - Logic bench cases: 11 to 01 at 21 points across the cycle never
+       drops bias_en, and 10 to 01 with the bits 5 ns before and 3 ns after
+       an edge drops it for one edge. In the signoff run of .ci/run on commit
+       516def0: logic_bench 0 failures (RTL, RTL with short counts, gate
+       level).
+   * - 28
+     - precharge as the OR of two pulses, rf_en ahead of the end of the
+       start wait and the first wake two edges late after a reset released
+       in deep sleep were in no document.
+     - low
+     - The datasheet's timing is written in START_CYCLES,
+       PRECHARGE_CYCLES and SETTLE_CYCLES with these three cases.
+     - Logic bench cases for each, at the shipped counts and at 10, 3 and
+       2. In the signoff run of .ci/run on commit 516def0: logic_bench 0
+       failures (RTL, RTL with short counts, gate level).
+   * - 29
+     - The select and enable inverters of the SPDT, buffer, driver and bias
+       used pfet_01v8, which leaks about 44 nA/um at ff_hot.
+     - low
+     - pfet_01v8_hvt for those PMOS.
+     - ``supply.sleep_ua`` at ff_hot. In the signoff run of .ci/run on commit
+       516def0: 0.52 uA, against 1.56 uA before.
+   * - 30
+     - The datasheet said the stages idle at a trickle in keep-alive.
+     - low
+     - The datasheet and README say that keep-alive turns the stage
+       currents off, keeps the bias core, bias lines and gate biases up,
+       and that the terminations keep the ports matched.
+     - Read in doc/datasheet.rst (Modes and timing, Integration) and the README (Modes).
+   * - 31
+     - CI took 1629 to 1722 s on 8 cores and 9,901 CPU seconds.
+     - medium
+     - Benches that run only as long as their figure needs, faults aimed
+       at short benches, and each bench's CPU time recorded in the design
+       notes.
+     - .ci/run timed with /usr/bin/time in a clean clone of commit 516def0
+       with an empty HOME: 1193 s on 8 cores and 6,706 CPU seconds (user and
+       system), within 20 minutes and 7,000 CPU seconds. The CPU time of each
+       bench at each corner is in doc/design_notes.rst.

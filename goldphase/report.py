@@ -91,6 +91,7 @@ SOURCES = {
     "spdt": "extracted spdt alone",
     "stage": "extracted buffer or driver alone",
     "bias_core": "extracted bias alone",
+    "hybrids": "three hybrids alone, schematic",
 }
 CHAIN = "chain: five drawn blocks extracted, hybrids and passives schematic"
 

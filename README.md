@@ -101,75 +101,74 @@ estimates of their own; the parent keeps its estimates of the routes between blo
 ## Results at typical
 
 These figures come from the `signoff run` of each configuration that `.ci/run` made in a
-clean clone of commit fdcd027 on 2026-12-21, at tt (1.8 V, 27 C). Every chain figure
-simulates the drawn VGA pair from its capacitance-only extraction, with every other block
-as its transistor schematic. The wake and supply benches run the sequencer as its Yosys
-netlist of sky130_fd_sc_hd cells at transistor level, on the chain's vdd and from a 50 MHz
-clock; the deepwake bench drives the chain from sources at the sequencer's shipped cycle
-counts, which the supply bench checks on that netlist. The model rows compare the Verilog-A model with that chain at the same
-corner. The hybrids row is the passives alone. The limits are the specification's, and the
-rows marked own are the project's. Figures at every corner and at crossed corners are in
-doc/results.md, and the datasheet (doc/datasheet.rst) gives each row's least, typical and
-worst figure from the same run.
+clean clone of commit 516def0 on 2026-12-21, at tt (1.8 V, 27 C). Every chain figure
+simulates the five drawn blocks from their capacitance-only extractions, with the hybrids,
+lumped inductors, DC blocks, terminations and decoupling as schematic (signoff names this
+mix schematic). The wake and supply benches run the sequencer as its Yosys netlist of
+sky130_fd_sc_hd cells at transistor level, on the chain's vdd and from a 50 MHz clock; the
+deepwake bench drives the chain from sources at the sequencer's shipped cycle counts, which
+the supply bench checks on that netlist. The model rows compare the Verilog-A model with
+that chain at the same corner. The hybrids row is the passives alone. The limits are the
+specification's, and the rows marked own are the project's. Figures at every corner and at
+20 crossed corners are in doc/results.md, and the datasheet (doc/datasheet.rst) gives each
+row's least, typical and worst figure from the same run.
 
 | row | figure | limit | tt (worst corner) |
 |---|---|---|---|
-| RMS phase error, 32 states at 2.45 GHz | sparams.phase_rms_deg | 5 deg max | 0.98 deg (2.61 deg at ss_cold) |
-| RMS gain error about the mean | sparams.gain_rms_db | 1.5 dB max | 0.24 dB (0.75 dB at ss_hot) |
-| S11, every state, 2.4 to 2.5 GHz | sparams.s11_max_db | -10 dB max | -22.0 dB (-15.8 dB at ss_hot) |
-| S22, every state, 2.4 to 2.5 GHz | sparams.s22_max_db | -10 dB max | -33.9 dB (-18.1 dB at ff_cold) |
-| mean gain | sparams.gain_mean_db | -12 dB min | +4.31 dB (+1.61 dB at ss_cold) |
+| RMS phase error, 32 states at 2.45 GHz | sparams.phase_rms_deg | 5 deg max | 0.95 deg (2.25 deg at ss_cold) |
+| RMS gain error about the mean | sparams.gain_rms_db | 1.5 dB max | 0.54 dB (0.59 dB at ff_cold) |
+| S11, every state, 2.4 to 2.5 GHz | sparams.s11_max_db | -10 dB max | -23.3 dB (-17.5 dB at ff_hot) |
+| S22, every state, 2.4 to 2.5 GHz | sparams.s22_max_db | -10 dB max | -36.4 dB (-18.2 dB at ff_cold) |
+| mean gain | sparams.gain_mean_db | -12 dB min | +4.77 dB (+0.34 dB at ss_cold) |
 | least mu, 0.05 to 10 GHz | sparams.mu_min | 1 min | 1.006 (1.005 at ff_cold) |
-| RMS phase error, worst of 10 mismatch samples | sparams.phase_rms_deg | 5 deg max | 1.72 deg (3.40 deg at ss_cold) |
-| RMS gain error, worst of 10 mismatch samples | sparams.gain_rms_db | 1.5 dB max | 0.33 dB (0.67 dB at ss_cold) |
-| RMS phase error in the time domain (function_typical, function) | function.phase_rms_deg | 5 deg max | 1.02 deg (2.80 deg at ss_cold) |
-| wake from keep-alive, from the mode pin | wake.wake_ns | 100 ns max | 42.6 ns (46.6 ns at ss_cold) |
+| RMS phase error, worst of 10 mismatch samples | sparams.phase_rms_deg | 5 deg max | 1.91 deg (2.95 deg at ss_cold) |
+| RMS gain error, worst of 10 mismatch samples | sparams.gain_rms_db | 1.5 dB max | 0.63 dB (0.62 dB at ss_cold) |
+| RMS phase error in the time domain (function_typical, function) | function.phase_rms_deg | 5 deg max | 0.99 deg (2.32 deg at ss_cold) |
+| wake from keep-alive, from the mode pin | wake.wake_ns | 100 ns max | 26.2 ns (31.6 ns at ss_cold) |
 | active power | supply.active_mw | 115 mW max | 83.9 mW |
-| keep-alive current (reported) | supply.keepalive_ma | none | 0.80 mA (1.13 mA at ff_hot) |
-| deep-sleep current, clock running and gated (row at ff_hot only) | supply.sleep_ua | 10 uA max | 1.56 uA at ff_hot |
-| bias start-up, worst of three starts | bias.startup_us | 5 us max | 0.18 us (0.29 us at ss_cold) |
-| bias-node error 1 us after deep sleep (stretch) | bias.deep_wake_error_pct | 1 % max | 8e-10 % (1.6e-5 % at ss_cold) |
-| output P1dB, maximum-gain state (stretch) | p1db.out_p1db_dbm | -6 dBm min | -4.66 dBm |
-| model against transistors, RMS phase error | model.phase_rms_delta_deg | 1.5 deg max | 0.012 deg (0.022 deg at ff_hot) |
+| keep-alive current (reported) | supply.keepalive_ma | none | 0.80 mA (0.84 mA at ff_cold) |
+| deep-sleep current, clock running and gated (row at ff_hot only) | supply.sleep_ua | 10 uA max | 0.52 uA at ff_hot |
+| bias start-up, worst of three starts | bias.startup_us | 5 us max | 0.22 us (0.30 us at ss_cold) |
+| bias-node error 1 us after deep sleep (stretch) | bias.deep_wake_error_pct | 1 % max | 2e-9 % (1.8e-6 % at ss_hot) |
+| output P1dB, maximum-gain state (stretch) | p1db.out_p1db_dbm | -6 dBm min | -4.55 dBm |
+| model against transistors, RMS phase error | model.phase_rms_delta_deg | 1.5 deg max | 0.042 deg (0.109 deg at ff_hot) |
 | sequencer testbench against its reference model | logic.failures | 0 max | 0 |
 | sequencer outputs unknown after reset | logic.reset_unknowns | 0 max | 0 |
 | routed sequencer, worst setup slack, slow and fast with 5% derate | flow.setup_slack_ns | 0 ns min | 9.98 ns |
 | routed sequencer, worst hold slack, slow and fast with 5% derate | flow.hold_slack_ns | 0 ns min | 0.154 ns |
 | routed sequencer, detailed-routing violations | flow.route_violations | 0 max | 0 |
-| RMS phase error of the model (own) | model.phase_rms_model_deg | 5 deg max | 0.97 deg (2.61 deg at ss_cold) |
-| three hybrids alone, ideal chain (own) | hybrids.phase_rms_differential_deg | 1.8 deg max | 0.59 deg (1.65 deg at ff_cold) |
-| DC on passive RF nodes (own) | dcplan.rf_node_max_mv | 1 mV max | 2e-10 mV |
-| DC in terminations (own) | dcplan.termination_max_ua | 20 uA max | 4e-9 uA |
-| settling ahead of ready from keep-alive (own) | wake.ready_margin_ns | 0 ns min | 37.2 ns (34.1 ns at ss_cold) |
-| settling ahead of ready from deep sleep (own) | deepwake.ready_margin_ns | 0 ns min | 36.7 ns (33.0 ns at ss_cold) |
-| bias core loop gain (own) | bias_loop.loop_gain_max | 0.8 max | 0.53 (0.54 at ff_hot) |
-| S11 in keep-alive (own) | keepalive.s11_max_db | -10 dB max | -22.3 dB (-15.6 dB at ss_hot) |
-| S22 in keep-alive (own) | keepalive.s22_max_db | -10 dB max | -25.5 dB (-18.4 dB at ss_hot) |
-| DAC integral nonlinearity, vga_pair alone (own) | dac.inl_max_lsb | 0.5 LSB max | 0.036 LSB (0.056 at ff_hot, 0.077 in 10 mismatch samples) |
+| RMS phase error of the model (own) | model.phase_rms_model_deg | 5 deg max | 0.91 deg (2.25 deg at ss_cold) |
+| largest per-state phase difference, model against chain (own) | model.state_phase_delta_max_deg | 1 deg max | 0.11 deg (0.19 deg at ff_hot) |
+| three hybrids alone, ideal chain (own) | hybrids.phase_rms_differential_deg | 1.8 deg max | 0.56 deg (1.71 deg at ff_cold) |
+| worst time to switch states (own) | function.state_switch_ns | 20 ns max | 5.8 ns (7.1 ns at ss_hot) |
+| DC on passive RF nodes (own) | dcplan.rf_node_max_mv | 1 mV max | 9e-11 mV |
+| DC in terminations (own) | dcplan.termination_max_ua | 20 uA max | 2e-9 uA |
+| settling ahead of ready from keep-alive (own) | wake.ready_margin_ns | 0 ns min | 53.5 ns (49.1 ns at ss_cold) |
+| settling ahead of ready from deep sleep (own) | deepwake.ready_margin_ns | 0 ns min | 53.9 ns (49.5 ns at ss_cold) |
+| bias core loop gain (own) | bias_loop.loop_gain_max | 0.8 max | 0.53 (0.55 at ss_cold) |
+| S11 in keep-alive (own) | keepalive.s11_max_db | -10 dB max | -23.4 dB (-17.4 dB at ff_hot) |
+| S22 in keep-alive (own) | keepalive.s22_max_db | -10 dB max | -32.1 dB (-18.4 dB at ss_hot) |
+| DAC integral nonlinearity, vga_pair alone (own) | dac.inl_max_lsb | 0.5 LSB max | 0.034 LSB (0.049 at ff_cold, 0.090 in 10 mismatch samples) |
+| SPDT insertion loss at 2.45 GHz, spdt alone (own) | spdt.loss_db | 0.8 dB max | 0.57 dB (0.76 dB at ss_hot) |
+| SPDT phase difference between its throws, spdt alone (own) | spdt.throw_phase_delta_deg | 0.5 deg max | 0.047 deg (0.133 deg at ss_hot) |
+| buffer S21 between 50 ohm, buffer alone (own) | stage.s21_db | 4 dB min | +6.09 dB (+4.67 dB at ss_cold) |
+| driver S21 between 50 ohm, driver alone (own) | stage.s21_db | 6 dB min | +9.45 dB (+7.87 dB at ss_cold) |
+| bias reference currents, bias alone (own) | bias_core.ref_min_ua, ref_max_ua | 60 to 160 uA | 99.9 to 100.0 uA (96.0 at ss_hot, 102.7 at ff_cold) |
 
-Both runs ended SIGNOFF PASS. Every row is met at all five corners and in mismatch at tt
-and ss_cold. The vga_pair run has zero DRC errors in the KLayout deck and in Magic, an LVS
-match and its linearity rows met. The four planted faults are caught: the I and Q throws of
-the input SPDT swapped (phase_error_rms, 122 to 126 deg), the interpolators' series
-capacitors swapped between their Z0 and Z0/sqrt2 arms (model_phase_error_rms, 25 to
-49 deg), ready one edge early in the sequencer (logic_bench, 1679 failures), and one unit
-of bit 2 of VGA A drawn on the bit 1 steering lines (LVS fails).
+Every run ended SIGNOFF PASS: goldphase with 31 of 31 rows and 3 of 3 faults, and vga_pair,
+spdt, buffer, driver and bias each with zero DRC errors in the KLayout deck and in Magic,
+an LVS match and their rows met. Every row is met at all five corners and in mismatch at
+tt and ss_cold. The four planted faults are caught: the I and Q throws of the input SPDT
+swapped (model_phase_error_rms, 123 to 127 deg), the interpolators' series capacitors
+swapped between their Z0 and Z0/sqrt2 arms (hybrids_phase_error_rms, 24 to 56 deg), ready
+one edge early in the sequencer (logic_bench, 1890 failures), and one unit of bit 2 of
+VGA A drawn on the bit 1 steering lines (LVS fails).
 
-.ci/run took 1586 s on 8 cores in that clean clone, within the 30 minute aim: about 60 s
-to build and test, 1524 s for the goldphase sign-off (spec 1314 s, faults 209 s) and, side
-by side with it, 130 s for vga_pair. signoff/pending holds no row. A second .ci/run, in a
-clean clone of commit 3b7c346 (docs, tests and .ci/run tidied since), took 1655 s (spec
-1368 s, faults 223 s), ended SIGNOFF PASS for both and gave the same figures. The wake bench starts the gate-level sequencer in
-keep-alive from initial conditions on its flip-flops, so it no longer runs the 64-cycle
-start wait; only the supply bench does. A wake soon after the start wait is therefore not
-run: the CI run of 8f49203, whose wake bench woke ten cycles after the start wait, read the
-same wake figures at four corners and 0.1 ns shorter at ss_cold.
-
-The wake bench takes its final value 90 to 110 ns after the mode change, to keep the run
-short, and the gain still falls slowly after it. Moving that window by 10 ns moved wake_ns
-by 0.4 to 0.9 ns in runs at tt and ss_cold, so the wake and ready-margin figures read about
-1 ns (tt) and 2.5 ns (ss_cold) short of a final value taken 180 to 200 ns after the mode
-change, as the bench without the sequencer took it (43.7 and 48.1 ns there).
+.ci/run took 1193 s on 8 cores in that clean clone with an empty HOME, and 6,706 CPU
+seconds (6,574 user and 132 system, measured with /usr/bin/time): the goldphase sign-off
+1139 s (spec 985 s, faults 153 s), with the five block configurations side by side with it
+(vga_pair 83 s, the others 10 to 13 s). signoff/pending holds no row. The CPU time of each
+bench at each corner is in doc/design_notes.rst.
 
 ## Set-up
 
