@@ -248,6 +248,40 @@ SPDT isolation on the extraction
    not interleaved, which cut the common-to-throw capacitance of a switch
    from 40 to 31.5 fF (23 fF of it in the device's own stripes).
 
+Inner labels became ports of the extraction
+   layout/extract.tcl makes ports with ``port makeall``, so the labels
+   that keep the bias core's vr, vn and vp named for the chain benches
+   became three extra ports of the extracted bias (11 against 8). The
+   Makefile now names each block's inner labels (INNER_bias), and the
+   extraction removes their ports after numbering the schematic's pins.
+
+Inductor cell without a layout failed the stage rows
+   Listing lumped_inductor as a cell of the buffer and driver
+   configurations with an empty layout made signoff judge each stage row
+   on the schematic only. Those configurations read the inductor's model
+   through their [spice] include instead, and the rows hold on the
+   extraction.
+
+Drawn blocks deleted as intermediate files
+   With a pattern rule from the GDS to the extraction, make treated a GDS
+   outside the layout target as intermediate and deleted it after
+   extracting. The GDS and extraction patterns are now .PRECIOUS.
+
+Buffer and driver design rules
+   The wide metal 2 straps of drain and source passed 0.2 um from the
+   gate via stacks, where wide metal 2 needs 0.28 um; the gaps were
+   widened. Via centres on half-grid points snapped to 0.155 um vias;
+   every centre is now snapped before it is drawn. Lone 0.4 um metal 3
+   squares in the via stacks were under the minimum area and are now
+   0.5 um squares.
+
+SPDT throw phase difference on the extraction
+   The two throws of the extraction differ by 0.133 deg at ss_hot against
+   0.001 deg on the schematic, and by under 1e-4 deg with ideal select
+   drivers. It comes from selb, which carries some RF through the gate
+   resistors and also drives the second inverter, in the merged-finger
+   form of the extraction. The row allows 0.5 deg, so it was left.
+
 SPDT loss with wire resistance
    The extraction is capacitance only. A resistance extraction of the
    metal and vias alone adds about 0.55 ohm to the 7.1 ohm on-resistance

@@ -67,6 +67,13 @@ def drift(time, output, source, start_s, stop_s, frequency=FREQUENCY_HZ):
     return abs(20 * np.log10(abs(second / first))), abs(np.degrees(np.angle(second / first)))
 
 
+def _check_steady(time, output, source, start_s, stop_s, drift_db, drift_deg, frequency, what):
+    """WaveError, naming what, unless the window moves by drift_db and drift_deg at most."""
+    moved_db, moved_deg = drift(time, output, source, start_s, stop_s, frequency)
+    if moved_db > drift_db or moved_deg > drift_deg:
+        raise WaveError(f"{what} ({moved_db:.3f} dB, {moved_deg:.3f} deg from the first half of its window to the second)")
+
+
 def settle_time(time, output, source, event_s, final_s, gain_floor_db=-12.0, gain_db=0.5, phase_deg=3.0,
                 drift_db=0.1, drift_deg=0.5, frequency=FREQUENCY_HZ):
     """Time from event_s until the one-period gain stays within gain_db and phase_deg of its final value.
@@ -82,10 +89,8 @@ def settle_time(time, output, source, event_s, final_s, gain_floor_db=-12.0, gai
     final_db = 20 * np.log10(abs(final)) if final != 0 else -np.inf
     if not final_db > gain_floor_db:
         raise WaveError(f"final gain {final_db:.1f} dB is below the {gain_floor_db:g} dB floor: the chain is not working")
-    moved_db, moved_deg = drift(time, output, source, end - final_s, end, frequency)
-    if moved_db > drift_db or moved_deg > drift_deg:
-        raise WaveError(f"the output still moves in the final window ({moved_db:.3f} dB, {moved_deg:.3f} deg "
-                        f"from its first half to its second)")
+    _check_steady(time, output, source, end - final_s, end, drift_db, drift_deg, frequency,
+                  "the output still moves in the final window")
     last_outside, last = _last_outside(time, output, source, event_s, end - final_s, final, gain_db, phase_deg, frequency)
     if last_outside >= last:
         raise WaveError("the output had not settled before the final window")
@@ -104,13 +109,11 @@ def switch_time(time, output, source, event_s, window, gain_db=0.5, phase_deg=3.
     final = gain(time, output, source, start, stop, frequency)
     if final == 0:
         raise WaveError("no tone at the output in the state's window")
-    moved_db, moved_deg = drift(time, output, source, start, stop, frequency)
-    if moved_db > drift_db or moved_deg > drift_deg:
-        raise WaveError(f"the state changed at {event_s * 1e9:.2f} ns had not settled when its window opened "
-                        f"({moved_db:.3f} dB, {moved_deg:.3f} deg across the window)")
+    unsettled = f"the state changed at {event_s * 1e9:.2f} ns had not settled when its window opened"
+    _check_steady(time, output, source, start, stop, drift_db, drift_deg, frequency, unsettled)
     last_outside, last = _last_outside(time, output, source, event_s, start, final, gain_db, phase_deg, frequency)
     if last_outside >= last:
-        raise WaveError(f"the state changed at {event_s * 1e9:.2f} ns had not settled when its window opened")
+        raise WaveError(unsettled)
     return last_outside - event_s
 
 
