@@ -714,6 +714,20 @@ CI at 20 minutes and 7,000 CPU seconds
         - 1
         - 1
 
+   A second .ci/run, in a fresh clone of commit 949d8cc with ../shared
+   linked beside it and an empty HOME (the same benches, with only the
+   steady-window check of goldphase/tone.py written once and signoff/pending
+   holding the unbuilt four-element block), took 1331 s of wall time and
+   8,131 CPU seconds (7,961 user and 170 system, /usr/bin/time), again with
+   every configuration SIGNOFF PASS and the same figures to the printed
+   digit, apart from bias_recovery and dcplan at the solver's floor (near
+   1e-10). Every bench ran
+   20 to 40% longer than in the first run (function 431 to 445 s a corner,
+   supply 296 to 493 s, the mismatch samples 983 s), with nothing else
+   running on the machine, so the time of the same CI varies by that much
+   here, and the 20 minutes and 7,000 CPU seconds were met in the first
+   run and missed in the second.
+
    The twenty sparams mismatch samples took 723 s together, p1db 116 s at
    tt and the flow 103 s once. The drawn blocks' own benches take under
    1 s a corner (spdt, stage and bias_core), and each of their whole

@@ -167,8 +167,13 @@ VGA A drawn on the bit 1 steering lines (LVS fails).
 .ci/run took 1193 s on 8 cores in that clean clone with an empty HOME, and 6,706 CPU
 seconds (6,574 user and 132 system, measured with /usr/bin/time): the goldphase sign-off
 1139 s (spec 985 s, faults 153 s), with the five block configurations side by side with it
-(vga_pair 83 s, the others 10 to 13 s). signoff/pending holds no row. The CPU time of each
-bench at each corner is in doc/design_notes.rst.
+(vga_pair 83 s, the others 10 to 13 s). A second run, in a fresh clone of commit 949d8cc,
+gave the same verdicts and figures (apart from bias_recovery and dcplan at the solver's
+floor, near 1e-10) in 1331 s and 8,131 CPU seconds, because every bench ran
+20 to 40% longer on the same machine, so the CI time is within 20 minutes and 7,000 CPU
+seconds in one run of two. signoff/pending lists the four-element block of the
+specification's later work, which is not built. The CPU time of each bench at each corner
+is in doc/design_notes.rst.
 
 ## Set-up
 
