@@ -447,5 +447,8 @@ separate sequencer bench and array steering were run outside CI.
        notes.
      - .ci/run timed with /usr/bin/time in a clean clone of commit 516def0
        with an empty HOME: 1193 s on 8 cores and 6,706 CPU seconds (user and
-       system), within 20 minutes and 7,000 CPU seconds. The CPU time of each
-       bench at each corner is in doc/design_notes.rst.
+       system), within 20 minutes and 7,000 CPU seconds. A second run, in a
+       fresh clone of commit 949d8cc, took 1331 s and 8,131 CPU seconds
+       with the same benches, each 20 to 40% slower, so the aim is met in
+       one run of two and stays open. The CPU time of each bench at each
+       corner is in doc/design_notes.rst.
