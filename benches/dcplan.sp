@@ -39,12 +39,14 @@ bcurrent current 0 v = 1e6*max(max(max(abs(v(rf_in)), abs(v(rf_out))), max(abs(v
 + max(abs(v(xdut.interp_p_spare)), abs(v(xdut.interp_n_spare)))))/41
 rcurrent current 0 1meg
 
-.tran 0.1n 100n
-.meas tran rf_node_max_mv max v(worst) from=80n to=100n
-.meas tran termination_max_ua max v(current) from=80n to=100n
-
+* Every source is DC, so the operating point is the level that a transient settles to; the
+* 100 ns transient that this bench once ran read the same levels at the solver's floor.
 .control
-run
-* operating point of the SPDT nodes and terminations at the end of the run
-print v(xdut.in_i)[length(v(xdut.in_i))-1] v(xdut.in_q)[length(v(xdut.in_q))-1]
+op
+let rf_node_max_mv = v(worst)
+let termination_max_ua = v(current)
+echo "rf_node_max_mv = $&rf_node_max_mv"
+echo "termination_max_ua = $&termination_max_ua"
+* operating point of the SPDT nodes
+print v(xdut.in_i) v(xdut.in_q)
 .endc

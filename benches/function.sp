@@ -70,7 +70,13 @@ xdut rf_in rf_out quad1 quad0 wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 bias_en rf_en prec
 * KLU runs this transient in two thirds of the time of the default solver, with the same
 * figures to the printed digit (function at tt: 1.0235 deg with either)
 .options klu
-.tran 4p {first_state + 29*step_time + 3*quadrant_time} 0 8p
+* The largest step is 12 ps, 34 steps a period of the tone; at tt all but 0.05% of steps are that long.
+* Trapezoidal integration shifts every state's phase alike, by about h^2, so the figures, which
+* compare the states, barely move: in a 24 ns run of states 0 and 1 at tt, the phase difference
+* between them was 0.003 deg from a 2 ps run's at 12 ps and 0.004 deg at 8 ps, and over
+* the 32 states at tt the figures moved from 8 ps to 12 ps by 0.003 deg (phase RMS), 0.002 dB
+* (gain RMS) and 0.007 dB (mean gain), with state_switch_ns unchanged. A run takes a third less.
+.tran 4p {first_state + 29*step_time + 3*quadrant_time} 0 12p
 
 .control
 set wr_singlescale

@@ -1,4 +1,4 @@
-"""S-parameters of the chain from two AC runs a state."""
+"""S-parameters of the chain from one S-parameter sweep a state."""
 
 import argparse
 import os
@@ -14,37 +14,24 @@ from .waves import WaveError, read
 Z0 = 50.0
 CENTER_HZ = 2.45e9
 BAND_HZ = (2.4e9, 2.5e9)
-PORTS = ("v(rf_in)", "v(rf_out)")
+# The vectors of ngspice's sp analysis, each the wave out of one port (first index) for a wave
+# into the other (second index), in the reference impedance of both ports
+SCATTERING = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
 
 
-def data_file(folder, state, drive, sweep):
-    return Path(folder) / f"sp_{state}_{drive}_{sweep}.dat"
-
-
-def two_port(first, second):
-    """Network from the port voltages of two runs, each driven by 1 V (open circuit) behind Z0.
-
-    first holds (V1, V2) with port 1 driven, second the same with port 2 driven.
-    With a 1 V source behind Z0, the incident wave is 1/2, so Sii = 2 Vi - 1 and Sji = 2 Vj.
-    """
-    frequency, driven_one = first
-    other, driven_two = second
-    if len(frequency) != len(other) or np.any(np.abs(frequency - other) > 1e-3 * frequency):
-        raise WaveError("the two drives were not run at the same frequencies")
-    s = np.empty((len(frequency), 2, 2), dtype=complex)
-    s[:, 0, 0] = 2 * driven_one[0] - 1
-    s[:, 1, 0] = 2 * driven_one[1]
-    s[:, 0, 1] = 2 * driven_two[0]
-    s[:, 1, 1] = 2 * driven_two[1] - 1
-    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=Z0)
+def data_file(folder, state, sweep):
+    return Path(folder) / f"sp_{state}_{sweep}.dat"
 
 
 def load(folder, state, sweep):
-    runs = []
-    for drive in (1, 2):
-        frequency, vectors = read(data_file(folder, state, drive, sweep), PORTS, complex_data=True)
-        runs.append((frequency, [vectors[name] for name in PORTS]))
-    return two_port(*runs)
+    """Network of one state from its sweep's file of S11, S21, S12 and S22."""
+    frequency, vectors = read(data_file(folder, state, sweep), SCATTERING, complex_data=True)
+    s = np.empty((len(frequency), 2, 2), dtype=complex)
+    s[:, 0, 0] = vectors["s_1_1"]
+    s[:, 1, 0] = vectors["s_2_1"]
+    s[:, 0, 1] = vectors["s_1_2"]
+    s[:, 1, 1] = vectors["s_2_2"]
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=Z0)
 
 
 def mu(network):
@@ -134,7 +121,7 @@ def state_numbers(text):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Reduce the sparams bench's AC runs to its figures.")
+    parser = argparse.ArgumentParser(description="Reduce the sparams bench's S-parameter sweeps to its figures.")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--reflections", type=state_numbers, metavar="STATES",
                         help="read only the band sweeps of these states (such as 0,8,16,24) and print their worst S11 and S22")
@@ -142,7 +129,7 @@ def main():
     folder = Path(arguments.folder)
     if arguments.reflections:
         numbers = arguments.reflections
-        print(f"reading {2 * len(numbers)} AC runs in {folder}", flush=True)
+        print(f"reading {len(numbers)} band sweeps in {folder}", flush=True)
         try:
             band = [load(folder, state, "band") for state in numbers]
             values = reflections(band)
@@ -154,7 +141,7 @@ def main():
         for name, value in values.items():
             print(f"{name} = {value:.4f}")
         return
-    print(f"reading 128 AC runs in {folder}", flush=True)
+    print(f"reading 64 sweeps in {folder}", flush=True)
     try:
         band = [load(folder, state, "band") for state in range(states.STATES)]
         wide = [load(folder, state, "wide") for state in range(states.STATES)]

@@ -30,7 +30,7 @@ def main():
     parser.add_argument("--out", default="build/touchstone")
     parser.add_argument("--run", required=True, help="words naming the run, written into each file")
     arguments = parser.parse_args()
-    print(f"reading {2 * states.STATES} fine AC runs in {arguments.folder}", flush=True)
+    print(f"reading {states.STATES} fine sweeps in {arguments.folder}", flush=True)
     try:
         written = write(Path(arguments.folder), Path(arguments.out), arguments.run)
     except (WaveError, ValueError, OSError) as error:

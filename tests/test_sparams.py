@@ -29,30 +29,26 @@ def test_lpad_from_files():
     assert lpad.s[1, 1, 1] == pytest.approx(-1 / 7, abs=1e-6)
 
 
-def test_lpad_with_ports_swapped(tmp_path):
-    shutil.copy(CASES / "sp_0_1_band.dat", tmp_path / "sp_0_2_band.dat")
-    shutil.copy(CASES / "sp_0_2_band.dat", tmp_path / "sp_0_1_band.dat")
-    # the swapped files hold the same voltages with the port columns in the wrong order, so swap them back
-    for path in tmp_path.glob("*.dat"):
-        lines = path.read_text().split("\n")
-        body = [" ".join([words[0], words[3], words[4], words[1], words[2]]) for words in map(str.split, lines[1:]) if words]
-        path.write_text("\n".join([lines[0], *body]) + "\n")
-    swapped = sparams.load(tmp_path, 0, "band")
-    assert swapped.s[1, 0, 0] == pytest.approx(-1 / 7, abs=1e-6)
-    assert swapped.s[1, 1, 1] == pytest.approx(3 / 7, abs=1e-6)
-    assert swapped.s[1, 1, 0] == pytest.approx(2 / 7, abs=1e-6)
+def test_lpad_turned_round(tmp_path):
+    # the same pad seen from its other side: the S11 and S22 columns change places
+    lines = (CASES / "sp_0_band.dat").read_text().split("\n")
+    body = [" ".join([words[0], *words[7:9], *words[3:7], *words[1:3]]) for words in map(str.split, lines[1:]) if words]
+    (tmp_path / "sp_0_band.dat").write_text("\n".join([lines[0], *body]) + "\n")
+    turned = sparams.load(tmp_path, 0, "band")
+    assert turned.s[1, 0, 0] == pytest.approx(-1 / 7, abs=1e-6)
+    assert turned.s[1, 1, 1] == pytest.approx(3 / 7, abs=1e-6)
+    assert turned.s[1, 1, 0] == pytest.approx(2 / 7, abs=1e-6)
 
 
-@pytest.mark.parametrize("name", ["truncated.dat", "garbled.dat"])
+@pytest.mark.parametrize("name", ["truncated.dat", "garbled.dat", "reordered.dat"])
 def test_damaged_file_fails(tmp_path, name):
-    shutil.copy(CASES / name, tmp_path / "sp_0_1_band.dat")
-    shutil.copy(CASES / "sp_0_2_band.dat", tmp_path / "sp_0_2_band.dat")
+    shutil.copy(CASES / name, tmp_path / "sp_0_band.dat")
     with pytest.raises(WaveError):
         sparams.load(tmp_path, 0, "band")
 
 
 def test_missing_file_fails(tmp_path):
-    shutil.copy(CASES / "sp_0_1_band.dat", tmp_path / "sp_0_1_band.dat")
+    shutil.copy(CASES / "sp_0_band.dat", tmp_path / "sp_8_band.dat")
     with pytest.raises(WaveError):
         sparams.load(tmp_path, 0, "band")
 
@@ -140,9 +136,8 @@ def run_reduction(folder, *arguments):
 
 def test_reflections_command_on_the_lpad(tmp_path):
     # the L-pad as states 0 and 8: S11 = 3/7 and S22 = -1/7
-    for drive in (1, 2):
-        shutil.copy(CASES / f"sp_0_{drive}_band.dat", tmp_path / f"sp_0_{drive}_band.dat")
-        shutil.copy(CASES / f"sp_0_{drive}_band.dat", tmp_path / f"sp_8_{drive}_band.dat")
+    shutil.copy(CASES / "sp_0_band.dat", tmp_path / "sp_0_band.dat")
+    shutil.copy(CASES / "sp_0_band.dat", tmp_path / "sp_8_band.dat")
     result = run_reduction(tmp_path, "--reflections", "0,8")
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
@@ -151,8 +146,7 @@ def test_reflections_command_on_the_lpad(tmp_path):
 
 
 def test_reflections_command_with_a_missing_state_fails(tmp_path):
-    for drive in (1, 2):
-        shutil.copy(CASES / f"sp_0_{drive}_band.dat", tmp_path / f"sp_0_{drive}_band.dat")
+    shutil.copy(CASES / "sp_0_band.dat", tmp_path / "sp_0_band.dat")
     result = run_reduction(tmp_path, "--reflections", "0,8")
     assert result.returncode != 0
     assert "s11_max_db" not in result.stdout

@@ -13,8 +13,7 @@ from test_sparams import CASES
 
 def lpad_folder(folder, states):
     for state in states:
-        for drive in (1, 2):
-            shutil.copy(CASES / f"sp_0_{drive}_band.dat", folder / f"sp_{state}_{drive}_fine.dat")
+        shutil.copy(CASES / "sp_0_band.dat", folder / f"sp_{state}_fine.dat")
 
 
 def test_every_state_written_and_read_back(tmp_path):
