@@ -1,6 +1,7 @@
 """gm/ID tables of the kit's core MOSFETs."""
 
 import argparse
+import concurrent.futures
 import os
 import subprocess
 import sys
@@ -110,8 +111,11 @@ def point(device, length, gm_id, folder=TABLES):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("devices", nargs="*", default=list(DEVICES))
-    for device in parser.parse_args().devices:
-        sweep(device)
+    devices = parser.parse_args().devices
+    # one ngspice a device, side by side; a failed sweep stops the command with its message
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(devices) or 1) as pool:
+        for done in [pool.submit(sweep, device) for device in devices]:
+            done.result()
 
 
 if __name__ == "__main__":

@@ -217,17 +217,17 @@ bias.toml), on that block's extraction alone.
 
 | bench | analysis | figures |
 |---|---|---|
-| sparams | AC, 32 states, each port driven in turn, 2.4 to 2.5 GHz and 0.05 to 10 GHz, reduced with scikit-rf | phase_rms_deg gain_rms_db s11_max_db s22_max_db gain_mean_db mu_min |
-| function | transient through all 32 states, demodulated against the input tone; a state that changes the quadrant is held 16 ns and every other state 7 ns, and the last 2.5 ns of each is read; no figure unless every state has settled when its window opens | phase_rms_deg state_switch_ns |
+| sparams | ngspice sp analysis, 32 states, both ports from one operating point a sweep, 2.4 to 2.5 GHz and 0.05 to 10 GHz, reduced with scikit-rf | phase_rms_deg gain_rms_db s11_max_db s22_max_db gain_mean_db mu_min |
+| function | transient through all 32 states at steps of at most 12 ps, demodulated against the input tone; a state that changes the quadrant is held 16 ns and every other state 7 ns, and the last 2.5 ns of each is read; no figure unless every state has settled when its window opens | phase_rms_deg state_switch_ns |
 | wake | transient through the gate-level sequencer, started in keep-alive by initial conditions on its flip-flops with the chain at its keep-alive operating point, then the mode pin changed 0.5 ns after a clock edge, timed from the pin, final value 70 to 90 ns after it; no figure unless bias_en stays high, rf_en rises after the next edge and the final window moves by 0.1 dB and 0.5 deg at most | wake_ns ready_margin_ns |
 | deepwake | transient from deep sleep to active with bias_en, precharge, rf_en and ready from sources on the clock edges that the shipped START_CYCLES, PRECHARGE_CYCLES and SETTLE_CYCLES give; time from the output settling to the ready edge, final value 60 to 80 ns after rf_en, refused as in wake if it still moves | ready_margin_ns |
 | supply | transient through the gate-level sequencer: deep sleep from the operating point with the clock running and gated, then the start into active, then keep-alive, each averaged over four whole 20 ns periods; its post fails the run unless rf_en and ready rise the shipped numbers of edges after bias_en | sleep_ua active_mw keepalive_ma |
 | bias | transient: supply ramp, bias_en after deep sleep, bias_en again one clock after it fell mid-start, with the stage bias networks attached | startup_us deep_wake_error_pct |
 | p1db | transient with a stepped input in the maximum-gain state | out_p1db_dbm |
 | hybrids | AC of the three hybrids alone on kit terminations (the chain's own on the isolated and spare ports), composed into the ideal 32-state chain | phase_rms_differential_deg |
-| dcplan | transient operating point of the passive RF nodes in active mode | rf_node_max_mv termination_max_ua |
+| dcplan | operating point of the passive RF nodes in active mode | rf_node_max_mv termination_max_ua |
 | bias_loop | AC, a test current into each gate line of the bias core, 1 Hz to 10 GHz, stage bias networks attached | loop_gain_max |
-| keepalive | AC in keep-alive, steps 0 and 4 of every quadrant, 2.4 to 2.5 GHz, reduced with scikit-rf | s11_max_db s22_max_db |
+| keepalive | sp analysis in keep-alive, steps 0 and 4 of every quadrant, 2.4 to 2.5 GHz, reduced with scikit-rf | s11_max_db s22_max_db |
 | dac (signoff/vga_pair.toml) | AC of the VGA pair between a 50 ohm differential source and its interpolator loads, codes 0 to 15 of each VGA | inl_max_lsb |
 | spdt (signoff/spdt.toml) | AC of the SPDT between 50 ohm ports, each throw selected in turn | loss_db throw_phase_delta_deg |
 | stage (signoff/buffer.toml, driver.toml) | AC of the stage between 50 ohm ports with the parent's DC blocks, tuning and shunt inductors, 100 uA into ibias | s21_db |
