@@ -112,10 +112,9 @@ model-mc: deps gmid layout extract model
 		|| echo "model-mc: a mismatch run missed a row or failed, see build/model/mc_runs"
 	$(PYTHON) -m goldphase.records mc build/model/mc_runs/spec/model --corners tt,ss_cold --samples 200 --out build/model/records
 
-# Run the whole sign-off, on 5 cores as CI runs it (see .ci/run)
-SIGNOFF_JOBS ?= 5
+# Run the whole sign-off
 signoff: deps gmid layout extract model sequencer
-	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
+	signoff run $(CONFIG)
 
 # Run the shortest bench of each block at the crossed corners, outside CI
 # signoff sim exits non-zero on a missed row as well as on a failed run. Neither stops the
