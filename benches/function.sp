@@ -70,13 +70,15 @@ xdut rf_in rf_out quad1 quad0 wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 bias_en rf_en prec
 * KLU runs this transient in two thirds of the time of the default solver, with the same
 * figures to the printed digit (function at tt: 1.0235 deg with either)
 .options klu
-* The largest step is 12 ps, 34 steps a period of the tone; at tt all but 0.05% of steps are that long.
-* Trapezoidal integration shifts every state's phase alike, by about h^2, so the figures, which
-* compare the states, barely move: in a 24 ns run of states 0 and 1 at tt, the phase difference
-* between them was 0.003 deg from a 2 ps run's at 12 ps and 0.004 deg at 8 ps, and over
-* the 32 states at tt the figures moved from 8 ps to 12 ps by 0.003 deg (phase RMS), 0.002 dB
-* (gain RMS) and 0.007 dB (mean gain), with state_switch_ns unchanged. A run takes a third less.
-.tran 4p {first_state + 29*step_time + 3*quadrant_time} 0 12p
+* The largest step is 16 ps, 25 steps a period of the tone; at tt all but 0.07% of steps are that
+* long. Trapezoidal integration reads every state at a frequency about (w h)^2/12 high, 0.5% here,
+* and shifts every state's phase alike, so the figures, which compare the states, barely move. In a
+* 24 ns run of states 0 and 1 at tt, the phase difference between them read 0.004, 0.003 and 0.023
+* deg away from a 2 ps run's at 8, 12 and 16 ps. Over the 32 states at tt, 8 to 16 ps moved
+* phase_rms_deg from 0.9937 to 0.9858 deg, gain_rms_db from 0.5263 to 0.5206 dB and gain_mean_db
+* from 4.6873 to 4.6708 dB, about a fifth of this bench's own distance from the sparams bench (0.9494
+* deg and 4.7656 dB), and left state_switch_ns at 5.8163 ns. A run takes half the steps of 8 ps.
+.tran 4p {first_state + 29*step_time + 3*quadrant_time} 0 16p
 
 .control
 set wr_singlescale

@@ -7,6 +7,11 @@ goldphase S-parameters over the 32 states
 .param fine=0
 .csparam fine={fine}
 
+* A mismatch sample (signoff sets MC_MM_SWITCH = 1 in it) leaves out the wide sweep: the rows
+* that take samples judge the phase and gain errors at 2.45 GHz, and the stability figure, which
+* no row judges in mismatch, comes from the wide sweeps of the corner runs.
+.csparam mismatch={MC_MM_SWITCH}
+
 * supply and mode: active
 vsupply vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
@@ -40,6 +45,12 @@ xdut rf_in rf_out quad1 quad0 wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 bias_en rf_en prec
 .control
 set wr_singlescale
 set wr_vecnames
+* tell the post which sweeps were run
+if mismatch > 0.5
+  echo "wide 0" > sweeps.txt
+else
+  echo "wide 1" > sweeps.txt
+end
 foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   * work out the pins of this state
   setplot const
@@ -71,8 +82,10 @@ foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   * both ports over the band, then over the wide sweep for the stability figure
   sp lin 21 2.4e9 2.5e9
   wrdata sp_{$state}_band.dat s_1_1 s_2_1 s_1_2 s_2_2
-  sp dec 10 50e6 10e9
-  wrdata sp_{$state}_wide.dat s_1_1 s_2_1 s_1_2 s_2_2
+  if mismatch < 0.5
+    sp dec 10 50e6 10e9
+    wrdata sp_{$state}_wide.dat s_1_1 s_2_1 s_1_2 s_2_2
+  end
   if fine > 0
     sp lin 451 0.5e9 5e9
     wrdata sp_{$state}_fine.dat s_1_1 s_2_1 s_1_2 s_2_2

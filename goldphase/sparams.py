@@ -74,17 +74,33 @@ def reflections(band):
 
 
 def figures(band, wide):
-    """The figures of the S-parameter rows from per-state networks (lists of 32)."""
-    if len(band) != states.STATES or len(wide) != states.STATES:
+    """The figures of the S-parameter rows from per-state networks (lists of 32).
+
+    wide is None for a mismatch sample, which runs no wide sweep, and then mu_min is not given.
+    """
+    if len(band) != states.STATES or (wide is not None and len(wide) != states.STATES):
         raise WaveError(f"need {states.STATES} states of each sweep")
     gains = np.array([at_center(network) for network in band])
-    return {
+    values = {
         "phase_rms_deg": states.phase_rms_deg(gains),
         "gain_rms_db": states.gain_rms_db(gains),
         "gain_mean_db": states.gain_mean_db(gains),
         **reflections(band),
-        "mu_min": float(min(mu(network).min() for network in [*wide, *band])),
-    }, gains
+    }
+    if wide is not None:
+        values["mu_min"] = float(min(mu(network).min() for network in [*wide, *band]))
+    return values, gains
+
+
+def wide_swept(folder):
+    """Whether the bench ran the wide sweeps, from the sweeps.txt that it writes ("wide 1" or "wide 0")."""
+    path = Path(folder) / "sweeps.txt"
+    if not path.is_file():
+        raise WaveError(f"{path}: no such file, so the sweeps that were run are unknown")
+    words = path.read_text().split()
+    if len(words) != 2 or words[0] != "wide" or words[1] not in ("0", "1"):
+        raise WaveError(f"{path}: expected 'wide 0' or 'wide 1', read {' '.join(words)!r}")
+    return words[1] == "1"
 
 
 def state_table(gains):
@@ -141,10 +157,13 @@ def main():
         for name, value in values.items():
             print(f"{name} = {value:.4f}")
         return
-    print(f"reading 64 sweeps in {folder}", flush=True)
     try:
+        wide = wide_swept(folder)
+        print(f"reading {2 * states.STATES if wide else states.STATES} sweeps in {folder}", flush=True)
         band = [load(folder, state, "band") for state in range(states.STATES)]
-        wide = [load(folder, state, "wide") for state in range(states.STATES)]
+        wide = [load(folder, state, "wide") for state in range(states.STATES)] if wide else None
+        if wide is None:
+            print("a mismatch sample: no wide sweeps, so no stability figure", flush=True)
         values, gains = figures(band, wide)
     except (WaveError, ValueError) as error:
         sys.exit(f"sparams: {error}")

@@ -156,3 +156,45 @@ def test_reflections_command_with_a_missing_state_fails(tmp_path):
 def test_garbled_state_list_fails(tmp_path, states_text):
     result = run_reduction(tmp_path, "--reflections", states_text)
     assert result.returncode != 0
+
+
+def test_mismatch_sample_has_no_stability_figure():
+    values, _ = sparams.figures(chain(), None)
+    assert "mu_min" not in values
+    assert values["phase_rms_deg"] == pytest.approx(0.0, abs=1e-9)
+
+
+def lpad_states(folder, sweeps):
+    for state in range(states.STATES):
+        for sweep in sweeps:
+            shutil.copy(CASES / "sp_0_band.dat", folder / f"sp_{state}_{sweep}.dat")
+
+
+def test_command_on_a_mismatch_sample(tmp_path):
+    lpad_states(tmp_path, ["band"])
+    (tmp_path / "sweeps.txt").write_text("wide 0\n")
+    result = run_reduction(tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert "mu_min" not in printed
+    assert float(printed["s11_max_db"]) == pytest.approx(20 * np.log10(3 / 7), abs=1e-3)
+
+
+def test_command_with_the_wide_sweeps(tmp_path):
+    lpad_states(tmp_path, ["band", "wide"])
+    (tmp_path / "sweeps.txt").write_text("wide 1\n")
+    result = run_reduction(tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert "mu_min" in printed
+
+
+@pytest.mark.parametrize("note", [None, "wide 1\n", "wide\n", "wide 2\n"])
+def test_command_without_its_sweeps_fails(tmp_path, note):
+    # no note, a note that claims wide sweeps that are missing, or a garbled note
+    lpad_states(tmp_path, ["band"])
+    if note is not None:
+        (tmp_path / "sweeps.txt").write_text(note)
+    result = run_reduction(tmp_path)
+    assert result.returncode != 0
+    assert "phase_rms_deg" not in result.stdout
