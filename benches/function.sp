@@ -8,6 +8,14 @@ goldphase function through all 32 states in the time domain
 .csparam quadrant_time={quadrant_time}
 .csparam window={window}
 
+* Trapezoidal integration at a fixed step h answers a tone at f as the circuit answers
+* f' = tan(pi f h)/(pi h) (the bilinear map), 0.5% above f at h = 16 ps. The tone is therefore set
+* to the f that maps to 2.45 GHz, and the post demodulates at the tone's own frequency; nearly
+* every step is h, since the step is held there.
+.param max_step=16p
+.param tone_hz={atan(3.141592653589793*2.45e9*max_step)/(3.141592653589793*max_step)}
+.csparam tone_hz={tone_hz}
+
 * state of the beam controller at each time
 * States 8, 16 and 24 change the quadrant, so they are held for quadrant_time, long enough for
 * the SPDT gates to settle before the window opens; every other state is held for step_time.
@@ -60,7 +68,7 @@ cwb1 wb1 0 0.2p
 cwb0 wb0 0 0.2p
 
 * -20 dBm tone from 50 ohm, 50 ohm load
-vsource source 0 sin(0 63.2m 2.45e9)
+vsource source 0 sin(0 63.2m {tone_hz})
 rsource source rf_in 50
 rload rf_out 0 50
 
@@ -70,15 +78,12 @@ xdut rf_in rf_out quad1 quad0 wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 bias_en rf_en prec
 * KLU runs this transient in two thirds of the time of the default solver, with the same
 * figures to the printed digit (function at tt: 1.0235 deg with either)
 .options klu
-* The largest step is 16 ps, 25 steps a period of the tone; at tt all but 0.07% of steps are that
-* long. Trapezoidal integration reads every state at a frequency about (w h)^2/12 high, 0.5% here,
-* and shifts every state's phase alike, so the figures, which compare the states, barely move. In a
-* 24 ns run of states 0 and 1 at tt, the phase difference between them read 0.004, 0.003 and 0.023
-* deg away from a 2 ps run's at 8, 12 and 16 ps. Over the 32 states at tt, 8 to 16 ps moved
-* phase_rms_deg from 0.9937 to 0.9858 deg, gain_rms_db from 0.5263 to 0.5206 dB and gain_mean_db
-* from 4.6873 to 4.6708 dB, about a fifth of this bench's own distance from the sparams bench (0.9494
-* deg and 4.7656 dB), and left state_switch_ns at 5.8163 ns. A run takes half the steps of 8 ps.
-.tran 4p {first_state + 29*step_time + 3*quadrant_time} 0 16p
+* The largest step is 16 ps, 25 steps a period of the tone; at tt all but 0.07% of the steps are
+* that long. Uncorrected, a 2.45 GHz tone read phase_rms_deg 0.9937, 0.9906 and 0.9858 deg at tt and
+* 2.321, 2.397 and 2.505 deg at ss_cold with 8, 12 and 16 ps steps, whose h^2 extrapolation to a zero
+* step gives 0.996 to 0.997 and 2.257 to 2.261 deg. With the corrected tone a 16 ps run reads 0.9982
+* and 2.2643 deg, and takes half the steps of one at 8 ps.
+.tran 4p {first_state + 29*step_time + 3*quadrant_time} 0 {max_step}
 
 .control
 set wr_singlescale
@@ -89,4 +94,5 @@ echo "first_state $&first_state" > schedule.txt
 echo "step_time $&step_time" >> schedule.txt
 echo "quadrant_time $&quadrant_time" >> schedule.txt
 echo "window $&window" >> schedule.txt
+echo "frequency $&tone_hz" >> schedule.txt
 .endc

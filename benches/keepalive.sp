@@ -29,10 +29,6 @@ vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 xdut rf_in rf_out quad1 quad0 wa3 wa2 wa1 wa0 wb3 wb2 wb1 wb0 bias_en rf_en precharge vdd 0 goldphase
 
-* KLU factorises this chain in about half the time of the default solver, with the same
-* S-parameters to the last printed digit
-.options klu
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -55,12 +55,16 @@ def state_schedule(first, step, quadrant, window, count=32):
 
 
 def function(folder):
-    first, step, quadrant, window = need(schedule(folder), "first_state", "step_time", "quadrant_time", "window")
+    values = schedule(folder)
+    first, step, quadrant, window = need(values, "first_state", "step_time", "quadrant_time", "window")
+    # the tone's own frequency, which the bench sets below 2.45 GHz to undo the integration's warp
+    frequency, = need(values, "frequency")
     time, waves = read(folder / "function.dat", ("v(rf_out)", "v(source)"))
     output, source = waves["v(rf_out)"], waves["v(source)"]
     starts, windows = state_schedule(first, step, quadrant, window)
-    gains = tone.state_gains(time, output, source, windows)
-    switches = [tone.switch_time(time, output, source, starts[state], windows[state]) for state in range(1, states.STATES)]
+    gains = tone.state_gains(time, output, source, windows, frequency)
+    switches = [tone.switch_time(time, output, source, starts[state], windows[state], frequency=frequency)
+                for state in range(1, states.STATES)]
     print("state  gain_db  phase_error_deg  switch_ns", flush=True)
     for state, (decibels, error) in enumerate(zip(states.gain_db(gains), states.phase_error_deg(gains))):
         switch = f"{switches[state - 1] * 1e9:10.2f}" if state else f"{'':>10}"

@@ -30,9 +30,9 @@ def gain(time, output, source, start, stop, frequency=FREQUENCY_HZ):
     return 2 * phasor(time, output, start, stop, frequency) / reference
 
 
-def state_gains(time, output, source, windows):
+def state_gains(time, output, source, windows, frequency=FREQUENCY_HZ):
     """Gain of each state over its window, a (start, stop) pair in seconds."""
-    return np.array([gain(time, output, source, start, stop) for start, stop in windows])
+    return np.array([gain(time, output, source, start, stop, frequency) for start, stop in windows])
 
 
 def _last_outside(time, output, source, event_s, stop_s, final, gain_db, phase_deg, frequency):

@@ -130,3 +130,16 @@ def test_compression_never_reached_fails():
     inputs = np.arange(-20.0, 0.0, 1.0)
     with pytest.raises(WaveError):
         tone.compression_point(inputs, inputs + 10)
+
+
+def test_state_gains_at_the_tone_frequency():
+    # a tone below 2.45 GHz, as the function bench sets it, read at its own frequency and at 2.45 GHz
+    frequency = 2.43774e9
+    time = np.arange(0, 10e-9, 1e-12)
+    source = np.sin(2 * np.pi * frequency * time)
+    output = 0.5 * np.sin(2 * np.pi * frequency * time - np.radians(30))
+    right = tone.state_gains(time, output, source, [(2e-9, 4.5e-9), (6e-9, 8.5e-9)], frequency)
+    assert np.abs(right) == pytest.approx([1.0, 1.0], abs=1e-4)
+    assert np.degrees(np.angle(right)) == pytest.approx([-30.0, -30.0], abs=0.01)
+    wrong = tone.state_gains(time, output, source, [(2e-9, 4.5e-9)])
+    assert abs(np.degrees(np.angle(wrong[0])) + 30.0) > 0.05
