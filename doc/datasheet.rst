@@ -231,7 +231,7 @@ Characteristics
 ---------------
 
 Every figure below comes from the signoff run of .ci/run in a clean clone of
-commit 516def0 on 2026-12-21. Least and worst are taken over the five corners
+commit 5c6c831 on 2026-12-21. Least and worst are taken over the five corners
 and, for the mismatch rows, over the ten samples at each of tt and ss_cold.
 Typical is tt. The chain runs the five drawn blocks (vga_pair, spdt, buffer,
 driver, bias) from their capacitance-only extractions, with the hybrids, the
@@ -243,7 +243,10 @@ benches; the wake bench starts it in keep-alive from initial conditions on
 its flip-flops, and the supply bench runs its start wait from deep sleep. The
 deepwake bench drives bias_en, precharge, rf_en and ready from sources on the
 clock edges that the shipped cycle counts give, which the supply bench checks
-on the gate-level netlist. A row without a typical figure is judged at one corner only
+on the gate-level netlist. The function bench integrates at a 16 ps step and drives its tone
+at 2.4377 GHz, where trapezoidal integration at that step answers as the circuit does at
+2.45 GHz; with a 2.45 GHz tone its 8 ps runs read ss_cold about 0.06 deg high (Design
+notes, Run time). A row without a typical figure is judged at one corner only
 (sleep current at ff_hot). Rows marked stretch are printed and bind nothing.
 
 .. include:: datasheet_rows.rst

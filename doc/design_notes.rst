@@ -736,3 +736,277 @@ CI at 20 minutes and 7,000 CPU seconds
    25% of these: function 272 s at tt, supply 259 s at tt and 316 s at
    ff_hot, wake 148 s at tt and 162 s at ss_cold, deepwake 59 s at ss_cold.
 
+CI time, second pass
+   Five CI runs were made in clean clones while the CI time was worked
+   down, each with ../shared linked beside it, an empty HOME and
+   /usr/bin/time, and each ended with every configuration SIGNOFF PASS:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - commit
+        - what changed
+        - wall
+        - CPU (user + system)
+      * - 890e238
+        - items 1 to 3 below (with KLU in item 1 and a 12 ps step in
+          item 3), eight simulations at once as before
+        - 1284 s
+        - 7,558 s
+      * - 664e60e
+        - the chain's sign-off on 5 cores and the drawn blocks' one after
+          another on one (see below)
+        - 1577 s
+        - 6,915 s
+      * - e561916
+        - back to every core for the chain's, items 4 and 5
+        - 1162 s
+        - 7,029 s
+      * - 66343a0
+        - item 6, and a 16 ps step in the function bench
+        - 1134 s
+        - 6,854 s
+      * - 5c6c831
+        - item 3 as it stands, item 1 without KLU
+        - 1245 s
+        - 7,655 s
+
+   The machine's speed moved under these runs: the benches that no change
+   touched (supply, wake, deepwake, model, bias, p1db) ran 1.2 to 1.9 times
+   as long in the runs of e561916 and 66343a0 as in the run of 516def0, so
+   one run's time says little about the next at the 20% level.
+
+   The changes, each run at one corner or two before it was taken:
+
+   1. sparams and keepalive solve both ports with ngspice's sp analysis:
+      one operating point and one factorisation a frequency for both
+      ports, where an ac run for each port took one of each. The S
+      matrix equals the two ac runs' (checked at tt: S11, S21, S12 and S22
+      to the printed digit). With KLU the sweeps ran faster still, but at
+      ss_cold 16 of the 64 operating points then needed gmin stepping and
+      gain_rms_db read 0.5068 against 0.5080 dB, so the sweeps keep the
+      default solver, whose operating points are those of before: at tt
+      and ss_cold the figures equal the CI run of 516def0 to the printed
+      digit, and a run's ngspice time at tt fell by about half.
+   2. dcplan takes its levels from the operating point instead of a 100 ns
+      transient, since every source is DC: 5.6e-170 mV and 1.3e-168 uA at
+      tt, where the transient read the solver's floor (8.9e-11 mV and
+      2.2e-9 uA).
+   3. The function bench's tone is set where trapezoidal integration at
+      its 16 ps step answers as the circuit does at 2.45 GHz (2.4377 GHz:
+      at a fixed step h, the integration answers a tone at f as the
+      circuit answers tan(pi f h)/(pi h)), and the post demodulates at the
+      tone's own frequency. Before, with a 2.45 GHz tone, every step size
+      read the circuit above 2.45 GHz: phase_rms_deg was 0.9937, 0.9906
+      and 0.9858 deg at tt and 2.321, 2.397 and 2.505 deg at ss_cold with
+      8, 12 and 16 ps steps. The h^2 extrapolation of those runs to a zero
+      step gives 0.996 to 0.997 deg at tt and 2.257 to 2.261 deg at
+      ss_cold, so the 8 ps bench read ss_cold 0.06 deg high; the corrected
+      16 ps run reads 0.9982 and 2.2643 deg, in half the steps of 8 ps.
+      The 12 and 16 ps steps were first judged from tt alone, where the
+      phase error hardly depends on frequency; the CI runs of 890e238 to
+      66343a0 ran them uncorrected, and the run of 66343a0 showed the move
+      at ss_cold.
+   4. The build runs its independent targets side by side (``make -j 6
+      --output-sync=target gmid layout extract model sequencer``), and
+      make gmid sweeps its three devices side by side: about 15 s for the
+      build in a fresh clone outside CI against 72 s in the run of
+      890e238, with the same tables and extractions (the extractions'
+      capacitor lines in another order, as between any two runs).
+   5. The drawn blocks' sign-offs run with ``-j 2`` each beside the
+      chain's, which runs on every core, so that they crowd its first
+      runs less.
+   6. The sparams mismatch samples leave out the wide sweep (0.05 to
+      10 GHz). The rows that take samples judge the phase and gain errors
+      at 2.45 GHz from the band sweep; the stability figure comes from the
+      wide sweeps, and no row judges it in mismatch, so it is now taken at
+      the corners only. The bench writes sweeps.txt, and the post refuses
+      a run whose note is missing, garbled, or claims wide sweeps that are
+      not there. Two samples at tt read the same figures as in the run of
+      e561916 (0.4966 and 0.5685 deg, 0.5430 and 0.5477 dB) in about half
+      the time of a corner run.
+
+   Fewer simulations side by side were tried and not kept. The same 24 ns
+   function deck (states 0 and 1 at tt) spent 21.9 s in its analysis alone
+   on the machine, 30.9 s each with four copies side by side, 33.1 s with
+   five, 44.3 s with six and 71 to 75 s with eight (ngspice's own analysis
+   time, outside CI; eight were run twice, the others once). In the CI run
+   of 664e60e the chain's sign-off ran with ``-j 5`` and the drawn blocks'
+   one after another with ``-j 1``. The five function runs, side by side,
+   took 378 to 393 s each, longer than the 341 to 357 s of the eight-wide
+   run of 890e238; the later benches ran 18 to 35% faster; the faults
+   check took 241 s, since signoff gives each of the three faults 5 // 3 =
+   1 core. Fewer at once spent 8% less CPU time and took 23% longer.
+
+   Also tried and not taken:
+
+   - Device bypass (``.options bypass=1``) saved about 10% of a wake run
+     at tt with the same figures, but moved deepwake's ready margin from
+     53.865 to 53.661 ns and the supply bench's deep-sleep current from
+     0.358 to 0.339 uA at tt.
+   - Starting the wake bench's tone 10 ns ahead of the mode change instead
+     of 20 ns moved wake_ns from 26.224 to 26.122 ns at tt, so the tone's
+     start still bears on the output there; its path was not traced. The
+     deepwake bench's tone keeps its 40 ns lead, not tried shorter.
+   - A 12 ps step in the p1db bench moved out_p1db_dbm from -4.5452 to
+     -4.5603 dBm at tt. Its tone's level steps, so it keeps 8 ps.
+   - KLU in the model bench's decks moved its fit: phase_rms_delta_deg
+     0.0422 to 0.0374 deg and state_phase_delta_max_deg 0.1066 to 0.1031
+     deg at tt, from operating points that differ only within the
+     solver's tolerance. The model's fit is that sensitive; its decks keep
+     the default solver.
+   - Earlier averaging windows in the supply bench. Period by period at
+     tt, the active current still fell by about 0.01% a period at edge 80
+     (46.688 mA in period 77, 46.633 mA over 80 to 84) and the keep-alive
+     current (0.8240 mA in period 86, 0.80446 mA over 91 to 95, still
+     falling 0.01 to 0.03% a period), so earlier windows would change the
+     printed figures. Gear integration moved the deep-sleep current by 12%
+     in a 285 ns run, truncation tolerances of 3 and 4 by about 2%, and a
+     0.1 ns clock edge by 5%, so the supply bench stays as it was.
+   - Dropping small extracted capacitances: the matrix solve is 2.5% of a
+     function run and the factorisation 12%; the device models take two
+     thirds (37 of 55 s in a 24 ns run), so there is little to gain.
+
+   What sets the time, found on the way:
+
+   - Reading a deck. The kit puts each MOSFET's binned model cards inside
+     its subcircuit, so every device instance brings its own copies, and
+     ngspice's subcircuit expansion grows with the square of the number of
+     kit devices: 9.3 s for 500 nfet_01v8 instances, 31 s for 1,000 and
+     111 s for 2,000. The chain alone expands in 5.9 s, the sequencer alone
+     in 13.7 s and the two together in 36 s, so each wake and supply run
+     spends about 48 s before its first step and each chain-only run about
+     8.5 s.
+   - The sequencer in the supply bench. Alone, in the first 285 ns of the
+     supply deck at tt, it took 15.5 s of the 27 s that the whole deck took
+     there.
+   - ff_cold. Some of the kit's bins take about twice the Newton
+     iterations at ff and -40 C: a chain of three resistor-loaded
+     nfet_01v8 inverters took 9,879 iterations at -40 C against 3,251 at
+     27 C with w = 0.84 um and l = 0.15 um, and 8,000 to 9,100 at w = 1
+     and 2 um, while w = 0.42 to 0.65 um, or l = 0.18 um, took 2,500 to
+     3,400, about what the 27 C runs take. special_nfet_01v8 at w = 0.36
+     um, which every flip-flop of the kit's library holds (dfrtp, dfrbp,
+     dfxtp, dfstp and dfbbp were read), took 4,804 against 2,502. ngspice
+     warns of a negative eta0 in several of these bins. The same devices
+     make every direct operating point fail at ff_cold: one nfet_01v8
+     (w = 0.84, l = 0.15 um) with its gate at 1.98 V and 1 Mohm to the
+     supply needs gmin stepping from ngspice's start, and converges in 9
+     iterations from a drain node set to 0.1 V. The chain's logic and its
+     RF switches sit in such bins, so ff_cold stays the slowest corner:
+     supply 527 s there against 326 to 387 s elsewhere in the run of
+     890e238. A larger itl4 changed nothing, gmin, rshunt, abstol and vntol
+     did not help, and .nodeset helps only at the settled value of each
+     node, which the sweeps change from state to state.
+
+   The time of each run in the CI run of 5c6c831, in seconds, from the
+   first to the last file that it wrote (one ngspice on one thread each,
+   side by side with others on the eight cores, so each is an upper bound
+   on its CPU time); the twenty sparams mismatch samples took 387 s
+   together:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+        - ff_hot
+      * - supply
+        - 373
+        - 367
+        - 344
+        - 603
+        - 400
+      * - function
+        - 321
+        - 320
+        - 318
+        - 320
+        - 318
+      * - wake
+        - 253
+        - 269
+        - 219
+        - 224
+        - 218
+      * - deepwake
+        - 110
+        - 99
+        - 98
+        - 107
+        - 111
+      * - model
+        - 49
+        - 38
+        - 39
+        - 126
+        - 48
+      * - sparams
+        - 36
+        - 32
+        - 35
+        - 150
+        - 34
+      * - p1db
+        - 245
+        - 
+        - 
+        - 
+        - 
+      * - bias
+        - 49
+        - 40
+        - 44
+        - 46
+        - 47
+      * - flow
+        - 167
+        - 
+        - 
+        - 
+        - 
+      * - keepalive
+        - 8
+        - 6
+        - 7
+        - 16
+        - 6
+      * - bias_loop
+        - 6
+        - 6
+        - 6
+        - 11
+        - 5
+      * - dcplan
+        - 3
+        - 3
+        - 3
+        - 4
+        - 2
+      * - logic
+        - 6
+        - 
+        - 
+        - 
+        - 
+      * - hybrids
+        - 1
+        - 1
+        - 1
+        - 1
+        - 1
+
+   The run of 5c6c831 took 1245 s and 7,655 CPU seconds (7,503 user and
+   152 system), over both aims, on a machine that ran the untouched
+   benches 1.35 to 2.1 times as long as in the run of 516def0 (1.47 times
+   over their CPU time together). Scaled by that ratio it would take about
+   850 s and 5,200 CPU seconds, against 1193 s and 6,706 in the run of
+   516def0; the function bench's five runs would take about 1,090 s
+   against 1,765. The CI time is not met reliably on this machine: of the
+   four runs in this pass with the chain on every core, one (66343a0, with
+   the uncorrected 16 ps step) met both aims, one (e561916) met the wall
+   time and missed the CPU time by 29 s, and two missed both.
+

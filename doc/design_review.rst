@@ -384,7 +384,11 @@ separate sequencer bench and array steering were run outside CI.
        state_switch_ns has a row of 20 ns.
      - ``function.state_switch_ns`` at every corner. In the signoff run of
        .ci/run on commit 516def0: 4.9 to 7.1 ns (ss_hot), every state settled
-       before its window.
+       before its window. In the signoff run of .ci/run on commit 5c6c831,
+       where the function bench's tone is set to undo the frequency warp of
+       trapezoidal integration (design notes, Run time): 5.0 to 7.2 ns
+       (ss_hot), and phase_rms_deg 2.26 deg at ss_cold against the 2.32 deg
+       that the 8 ps runs at 2.45 GHz read.
    * - 25
      - The wake benches took their final value while the gain still
        drifted, and the output overshot by about 2 dB after turn-on
@@ -450,5 +454,13 @@ separate sequencer bench and array steering were run outside CI.
        system), within 20 minutes and 7,000 CPU seconds. A second run, in a
        fresh clone of commit 949d8cc, took 1331 s and 8,131 CPU seconds
        with the same benches, each 20 to 40% slower, so the aim is met in
-       one run of two and stays open. The CPU time of each bench at each
-       corner is in doc/design_notes.rst.
+       one run of two and stays open. A second pass (sp sweeps, the DC plan
+       from its operating point, a 16 ps function step with the tone set
+       for it, mismatch samples without the wide sweep, a build side by
+       side) gave, in clean clones on one day: 1134 s and 6,854 CPU
+       seconds on commit 66343a0, and 1245 s and 7,655 CPU seconds on
+       commit 5c6c831, on a machine that ran the untouched benches 1.47
+       times as long as in the run of 516def0 (about 850 s and 5,200 CPU
+       seconds at that run's speed). Still not met reliably; it stays
+       open. The CPU time of each bench at each corner is in the design
+       notes (Run time).

@@ -101,7 +101,7 @@ estimates of their own; the parent keeps its estimates of the routes between blo
 ## Results at typical
 
 These figures come from the `signoff run` of each configuration that `.ci/run` made in a
-clean clone of commit 516def0 on 2026-12-21, at tt (1.8 V, 27 C). Every chain figure
+clean clone of commit 5c6c831 on 2026-12-21, at tt (1.8 V, 27 C). Every chain figure
 simulates the five drawn blocks from their capacitance-only extractions, with the hybrids,
 lumped inductors, DC blocks, terminations and decoupling as schematic (signoff names this
 mix schematic). The wake and supply benches run the sequencer as its Yosys netlist of
@@ -123,7 +123,7 @@ row's least, typical and worst figure from the same run.
 | least mu, 0.05 to 10 GHz | sparams.mu_min | 1 min | 1.006 (1.005 at ff_cold) |
 | RMS phase error, worst of 10 mismatch samples | sparams.phase_rms_deg | 5 deg max | 1.91 deg (2.95 deg at ss_cold) |
 | RMS gain error, worst of 10 mismatch samples | sparams.gain_rms_db | 1.5 dB max | 0.63 dB (0.62 dB at ss_cold) |
-| RMS phase error in the time domain (function_typical, function) | function.phase_rms_deg | 5 deg max | 0.99 deg (2.32 deg at ss_cold) |
+| RMS phase error in the time domain (function_typical, function) | function.phase_rms_deg | 5 deg max | 1.00 deg (2.26 deg at ss_cold) |
 | wake from keep-alive, from the mode pin | wake.wake_ns | 100 ns max | 26.2 ns (31.6 ns at ss_cold) |
 | active power | supply.active_mw | 115 mW max | 83.9 mW |
 | keep-alive current (reported) | supply.keepalive_ma | none | 0.80 mA (0.84 mA at ff_cold) |
@@ -140,9 +140,9 @@ row's least, typical and worst figure from the same run.
 | RMS phase error of the model (own) | model.phase_rms_model_deg | 5 deg max | 0.91 deg (2.25 deg at ss_cold) |
 | largest per-state phase difference, model against chain (own) | model.state_phase_delta_max_deg | 1 deg max | 0.11 deg (0.19 deg at ff_hot) |
 | three hybrids alone, ideal chain (own) | hybrids.phase_rms_differential_deg | 1.8 deg max | 0.56 deg (1.71 deg at ff_cold) |
-| worst time to switch states (own) | function.state_switch_ns | 20 ns max | 5.8 ns (7.1 ns at ss_hot) |
-| DC on passive RF nodes (own) | dcplan.rf_node_max_mv | 1 mV max | 9e-11 mV |
-| DC in terminations (own) | dcplan.termination_max_ua | 20 uA max | 2e-9 uA |
+| worst time to switch states (own) | function.state_switch_ns | 20 ns max | 5.8 ns (7.2 ns at ss_hot) |
+| DC on passive RF nodes (own) | dcplan.rf_node_max_mv | 1 mV max | 6e-170 mV |
+| DC in terminations (own) | dcplan.termination_max_ua | 20 uA max | 1e-168 uA |
 | settling ahead of ready from keep-alive (own) | wake.ready_margin_ns | 0 ns min | 53.5 ns (49.1 ns at ss_cold) |
 | settling ahead of ready from deep sleep (own) | deepwake.ready_margin_ns | 0 ns min | 53.9 ns (49.5 ns at ss_cold) |
 | bias core loop gain (own) | bias_loop.loop_gain_max | 0.8 max | 0.53 (0.55 at ss_cold) |
@@ -164,16 +164,18 @@ swapped between their Z0 and Z0/sqrt2 arms (hybrids_phase_error_rms, 24 to 56 de
 one edge early in the sequencer (logic_bench, 1890 failures), and one unit of bit 2 of
 VGA A drawn on the bit 1 steering lines (LVS fails).
 
-.ci/run took 1193 s on 8 cores in that clean clone with an empty HOME, and 6,706 CPU
-seconds (6,574 user and 132 system, measured with /usr/bin/time): the goldphase sign-off
-1139 s (spec 985 s, faults 153 s), with the five block configurations side by side with it
-(vga_pair 83 s, the others 10 to 13 s). A second run, in a fresh clone of commit 949d8cc,
-gave the same verdicts and figures (apart from bias_recovery and dcplan at the solver's
-floor, near 1e-10) in 1331 s and 8,131 CPU seconds, because every bench ran
-20 to 40% longer on the same machine, so the CI time is within 20 minutes and 7,000 CPU
-seconds in one run of two. signoff/pending lists the four-element block of the
-specification's later work, which is not built. The CPU time of each bench at each corner
-is in doc/design_notes.rst.
+.ci/run took 1245 s on 8 cores in that clean clone with an empty HOME, and 7,655 CPU
+seconds (7,503 user and 152 system, measured with /usr/bin/time): the goldphase sign-off
+1205 s (spec 1031 s, faults 172 s), with the five block configurations side by side with
+it, each on two cores (vga_pair 231 s, the others 20 to 28 s). That is over the aim of 20
+minutes and 7,000 CPU seconds. The machine ran that day's runs slowly: the benches that
+this change left alone took 1.47 times their CPU time in the run of commit 516def0, which
+took 1193 s and 6,706 CPU seconds, and scaled by that ratio this run would take about
+850 s and 5,200 CPU seconds. Of four timed runs of this work on the same day, one met both
+aims, one met the wall time and missed the CPU time by 29 s, and two missed both, so the
+CI time is not met reliably here. The time of each bench at each corner, and what was
+changed and tried, are in the design notes (Run time). signoff/pending lists the four-element block
+of the specification's later work, which is not built.
 
 ## Set-up
 
@@ -218,7 +220,7 @@ bias.toml), on that block's extraction alone.
 | bench | analysis | figures |
 |---|---|---|
 | sparams | ngspice sp analysis, 32 states, both ports from one operating point a sweep, 2.4 to 2.5 GHz and 0.05 to 10 GHz, reduced with scikit-rf | phase_rms_deg gain_rms_db s11_max_db s22_max_db gain_mean_db mu_min |
-| function | transient through all 32 states at steps of at most 12 ps, demodulated against the input tone; a state that changes the quadrant is held 16 ns and every other state 7 ns, and the last 2.5 ns of each is read; no figure unless every state has settled when its window opens | phase_rms_deg state_switch_ns |
+| function | transient through all 32 states at steps of at most 16 ps, with the tone at 2.4377 GHz, where trapezoidal integration at that step answers as the circuit does at 2.45 GHz, demodulated against it; a state that changes the quadrant is held 16 ns and every other state 7 ns, and the last 2.5 ns of each is read; no figure unless every state has settled when its window opens | phase_rms_deg state_switch_ns |
 | wake | transient through the gate-level sequencer, started in keep-alive by initial conditions on its flip-flops with the chain at its keep-alive operating point, then the mode pin changed 0.5 ns after a clock edge, timed from the pin, final value 70 to 90 ns after it; no figure unless bias_en stays high, rf_en rises after the next edge and the final window moves by 0.1 dB and 0.5 deg at most | wake_ns ready_margin_ns |
 | deepwake | transient from deep sleep to active with bias_en, precharge, rf_en and ready from sources on the clock edges that the shipped START_CYCLES, PRECHARGE_CYCLES and SETTLE_CYCLES give; time from the output settling to the ready edge, final value 60 to 80 ns after rf_en, refused as in wake if it still moves | ready_margin_ns |
 | supply | transient through the gate-level sequencer: deep sleep from the operating point with the clock running and gated, then the start into active, then keep-alive, each averaged over four whole 20 ns periods; its post fails the run unless rf_en and ready rise the shipped numbers of edges after bias_en | sleep_ua active_mw keepalive_ma |
