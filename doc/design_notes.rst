@@ -849,7 +849,7 @@ CI time, second pass
      start still bears on the output there; its path was not traced. The
      deepwake bench's tone keeps its 40 ns lead, not tried shorter.
    - A 12 ps step in the p1db bench moved out_p1db_dbm from -4.5452 to
-     -4.5603 dBm at tt. Its tone's level steps, so it keeps 8 ps.
+     -4.5603 dBm at tt; the bench keeps 8 ps.
    - KLU in the model bench's decks moved its fit: phase_rms_delta_deg
      0.0422 to 0.0374 deg and state_phase_delta_max_deg 0.1066 to 0.1031
      deg at tt, from operating points that differ only within the
