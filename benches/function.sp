@@ -10,11 +10,12 @@ goldphase function through all 32 states in the time domain
 
 * Trapezoidal integration at a fixed step h answers a tone at f as the circuit answers
 * f' = tan(pi f h)/(pi h) (the bilinear map), 0.5% above f at h = 16 ps. The tone is therefore set
-* to the f that maps to 2.45 GHz, and the post demodulates at the tone's own frequency; nearly
-* every step is h, since the step is held there.
+* to the f that maps to 2.45 GHz, and the post demodulates at the tone's own frequency. The post
+* refuses a run in which any step inside a state's window is not h.
 .param max_step=16p
 .param tone_hz={atan(3.141592653589793*2.45e9*max_step)/(3.141592653589793*max_step)}
 .csparam tone_hz={tone_hz}
+.csparam max_step={max_step}
 
 * state of the beam controller at each time
 * States 8, 16 and 24 change the quadrant, so they are held for quadrant_time, long enough for
@@ -95,4 +96,5 @@ echo "step_time $&step_time" >> schedule.txt
 echo "quadrant_time $&quadrant_time" >> schedule.txt
 echo "window $&window" >> schedule.txt
 echo "frequency $&tone_hz" >> schedule.txt
+echo "max_step $&max_step" >> schedule.txt
 .endc

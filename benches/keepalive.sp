@@ -21,9 +21,7 @@ vwb2 wb2 0 0
 vwb1 wb1 0 0
 vwb0 wb0 0 0
 
-* 50 ohm ports of the sp analysis: each source drives its pin through its z0, here 0 V at DC.
-* One sp sweep solves one operating point and, at each frequency, one factorisation for both
-* ports, where an ac run for each port drive took an operating point and a factorisation each.
+* 50 ohm ports of the sp analysis, as in the sparams bench
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 

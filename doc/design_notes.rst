@@ -803,6 +803,10 @@ CI time, second pass
       step gives 0.996 to 0.997 deg at tt and 2.257 to 2.261 deg at
       ss_cold, so the 8 ps bench read ss_cold 0.06 deg high; the corrected
       16 ps run reads 0.9982 and 2.2643 deg, in half the steps of 8 ps.
+      The correction holds only at that step, so the post now refuses a
+      run in which any step inside a state's window is not 16 ps; in the
+      run of 5c6c831 every step inside every window was 16 ps at all five
+      corners (read from its function.dat files outside CI).
       The 12 and 16 ps steps were first judged from tt alone, where the
       phase error hardly depends on frequency; the CI runs of 890e238 to
       66343a0 ran them uncorrected, and the run of 66343a0 showed the move

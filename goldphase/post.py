@@ -57,11 +57,13 @@ def state_schedule(first, step, quadrant, window, count=32):
 def function(folder):
     values = schedule(folder)
     first, step, quadrant, window = need(values, "first_state", "step_time", "quadrant_time", "window")
-    # the tone's own frequency, which the bench sets below 2.45 GHz to undo the integration's warp
-    frequency, = need(values, "frequency")
+    # the tone's own frequency, which the bench sets below 2.45 GHz to undo the integration's
+    # warp at its fixed step, and that step, which every window must keep
+    frequency, max_step = need(values, "frequency", "max_step")
     time, waves = read(folder / "function.dat", ("v(rf_out)", "v(source)"))
     output, source = waves["v(rf_out)"], waves["v(source)"]
     starts, windows = state_schedule(first, step, quadrant, window)
+    tone.check_fixed_step(time, windows, max_step)
     gains = tone.state_gains(time, output, source, windows, frequency)
     switches = [tone.switch_time(time, output, source, starts[state], windows[state], frequency=frequency)
                 for state in range(1, states.STATES)]

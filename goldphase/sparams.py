@@ -158,11 +158,13 @@ def main():
             print(f"{name} = {value:.4f}")
         return
     try:
-        wide = wide_swept(folder)
-        print(f"reading {2 * states.STATES if wide else states.STATES} sweeps in {folder}", flush=True)
+        swept = wide_swept(folder)
+        print(f"reading {2 * states.STATES if swept else states.STATES} sweeps in {folder}", flush=True)
         band = [load(folder, state, "band") for state in range(states.STATES)]
-        wide = [load(folder, state, "wide") for state in range(states.STATES)] if wide else None
-        if wide is None:
+        wide = None
+        if swept:
+            wide = [load(folder, state, "wide") for state in range(states.STATES)]
+        else:
             print("a mismatch sample: no wide sweeps, so no stability figure", flush=True)
         values, gains = figures(band, wide)
     except (WaveError, ValueError) as error:

@@ -30,6 +30,23 @@ def gain(time, output, source, start, stop, frequency=FREQUENCY_HZ):
     return 2 * phasor(time, output, start, stop, frequency) / reference
 
 
+def check_fixed_step(time, windows, step, tolerance=1e-3):
+    """WaveError unless every step inside each window is the given step, within tolerance (relative).
+
+    A tone set to undo the frequency warp of trapezoidal integration is right only at that step.
+    """
+    for start, stop in windows:
+        inside = time[(time >= start) & (time <= stop)]
+        steps = np.diff(inside)
+        if len(steps) == 0:
+            raise WaveError(f"no time points in the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+        off = np.abs(steps - step) > tolerance * step
+        if np.any(off):
+            raise WaveError(f"{int(off.sum())} of {len(steps)} steps in the window {start * 1e9:.3f} to "
+                            f"{stop * 1e9:.3f} ns are not {step * 1e12:g} ps, so the tone's correction "
+                            "does not hold there")
+
+
 def state_gains(time, output, source, windows, frequency=FREQUENCY_HZ):
     """Gain of each state over its window, a (start, stop) pair in seconds."""
     return np.array([gain(time, output, source, start, stop, frequency) for start, stop in windows])

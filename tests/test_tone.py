@@ -143,3 +143,14 @@ def test_state_gains_at_the_tone_frequency():
     assert np.degrees(np.angle(right)) == pytest.approx([-30.0, -30.0], abs=0.01)
     wrong = tone.state_gains(time, output, source, [(2e-9, 4.5e-9)])
     assert abs(np.degrees(np.angle(wrong[0])) + 30.0) > 0.05
+
+
+def test_fixed_step_in_every_window():
+    time = np.concatenate([np.arange(0, 5e-9, 16e-12), 5e-9 + np.arange(0, 5e-9, 16e-12)])
+    tone.check_fixed_step(time, [(1e-9, 3e-9), (6e-9, 8e-9)], 16e-12)
+    # one short step inside the second window
+    uneven = np.sort(np.append(time, 7.003e-9))
+    with pytest.raises(WaveError):
+        tone.check_fixed_step(uneven, [(1e-9, 3e-9), (6e-9, 8e-9)], 16e-12)
+    with pytest.raises(WaveError):
+        tone.check_fixed_step(time, [(1e-9, 3e-9)], 12e-12)
