@@ -231,7 +231,7 @@ Characteristics
 ---------------
 
 Every figure below comes from the signoff run of .ci/run in a clean clone of
-commit 5c6c831 on 2026-12-21. Least and worst are taken over the five corners
+commit 536056a on 2026-12-21. Least and worst are taken over the five corners
 and, for the mismatch rows, over the ten samples at each of tt and ss_cold.
 Typical is tt. The chain runs the five drawn blocks (vga_pair, spdt, buffer,
 driver, bias) from their capacitance-only extractions, with the hybrids, the

@@ -737,7 +737,7 @@ CI at 20 minutes and 7,000 CPU seconds
    ff_hot, wake 148 s at tt and 162 s at ss_cold, deepwake 59 s at ss_cold.
 
 CI time, second pass
-   Five CI runs were made in clean clones while the CI time was worked
+   Six CI runs were made in clean clones while the CI time was worked
    down, each with ../shared linked beside it, an empty HOME and
    /usr/bin/time, and each ended with every configuration SIGNOFF PASS:
 
@@ -770,6 +770,11 @@ CI time, second pass
         - item 3 as it stands, item 1 without KLU
         - 1245 s
         - 7,655 s
+      * - 536056a
+        - the post's check of the function bench's step (item 3), and a
+          review of the change
+        - 1276 s
+        - 7,494 s
 
    The machine's speed moved under these runs: the benches that no change
    touched (supply, wake, deepwake, model, bias, p1db) ran 1.2 to 1.9 times
@@ -903,10 +908,10 @@ CI time, second pass
      did not help, and .nodeset helps only at the settled value of each
      node, which the sweeps change from state to state.
 
-   The time of each run in the CI run of 5c6c831, in seconds, from the
+   The time of each run in the CI run of 536056a, in seconds, from the
    first to the last file that it wrote (one ngspice on one thread each,
    side by side with others on the eight cores, so each is an upper bound
-   on its CPU time); the twenty sparams mismatch samples took 387 s
+   on its CPU time); the twenty sparams mismatch samples took 381 s
    together:
 
    .. list-table::
@@ -919,76 +924,76 @@ CI time, second pass
         - ff_cold
         - ff_hot
       * - supply
-        - 373
-        - 367
-        - 344
-        - 603
-        - 400
+        - 405
+        - 409
+        - 376
+        - 638
+        - 432
       * - function
-        - 321
-        - 320
-        - 318
-        - 320
-        - 318
+        - 272
+        - 285
+        - 276
+        - 288
+        - 277
       * - wake
-        - 253
-        - 269
-        - 219
-        - 224
-        - 218
+        - 204
+        - 223
+        - 200
+        - 248
+        - 234
       * - deepwake
-        - 110
-        - 99
-        - 98
-        - 107
-        - 111
+        - 81
+        - 81
+        - 79
+        - 87
+        - 85
       * - model
-        - 49
-        - 38
-        - 39
-        - 126
-        - 48
-      * - sparams
-        - 36
-        - 32
-        - 35
-        - 150
-        - 34
-      * - p1db
-        - 245
-        - 
-        - 
-        - 
-        - 
-      * - bias
-        - 49
-        - 40
-        - 44
-        - 46
+        - 56
+        - 43
+        - 41
+        - 117
         - 47
+      * - sparams
+        - 40
+        - 40
+        - 39
+        - 143
+        - 38
+      * - bias
+        - 55
+        - 55
+        - 55
+        - 55
+        - 50
+      * - p1db
+        - 241
+        - 
+        - 
+        - 
+        - 
       * - flow
-        - 167
+        - 125
         - 
         - 
         - 
         - 
       * - keepalive
-        - 8
         - 6
         - 7
-        - 16
+        - 5
+        - 14
         - 6
       * - bias_loop
-        - 6
-        - 6
-        - 6
-        - 11
         - 5
+        - 3
+        - 3
+        - 8
+        - 3
       * - dcplan
+        - 2
+        - 2
+        - 2
         - 3
-        - 3
-        - 3
-        - 4
         - 2
       * - logic
         - 6
@@ -1003,6 +1008,19 @@ CI time, second pass
         - 1
         - 1
 
+   The run of 536056a, the last, took 1276 s and 7,494 CPU seconds (7,350
+   user and 144 system; .ci/run in a fresh clone of main with ../shared
+   beside it and an empty HOME, timed with /usr/bin/time), over both aims,
+   with every configuration SIGNOFF PASS and the figures of the run of
+   5c6c831 to the printed digit, apart from bias_recovery at the solver's
+   floor. While it ran, one spdt sign-off (about 20 s on one core) ran
+   beside it. The untouched benches took 1.46 times their CPU time in the
+   run of 516def0 (supply 1.47, wake 1.33, deepwake 1.29, model 1.70, bias
+   1.99, p1db 2.07, flow 1.21); scaled by that ratio it would take about
+   870 s and 5,100 CPU seconds, against 1193 s and 6,706 in the run of
+   516def0. The spec check ended at 998 s with supply at ff_cold, which
+   started at 360 s and ran 638 s, and the faults check took 203 s.
+
    The run of 5c6c831 took 1245 s and 7,655 CPU seconds (7,503 user and
    152 system), over both aims, on a machine that ran the untouched
    benches 1.35 to 2.1 times as long as in the run of 516def0 (1.47 times
@@ -1010,7 +1028,7 @@ CI time, second pass
    850 s and 5,200 CPU seconds, against 1193 s and 6,706 in the run of
    516def0; the function bench's five runs would take about 1,090 s
    against 1,765. The CI time is not met reliably on this machine: of the
-   four runs in this pass with the chain on every core, one (66343a0, with
+   five runs in this pass with the chain on every core, one (66343a0, with
    the uncorrected 16 ps step) met both aims, one (e561916) met the wall
-   time and missed the CPU time by 29 s, and two missed both.
+   time and missed the CPU time by 29 s, and three missed both.
 

@@ -384,7 +384,8 @@ separate sequencer bench and array steering were run outside CI.
        state_switch_ns has a row of 20 ns.
      - ``function.state_switch_ns`` at every corner. In the signoff run of
        .ci/run on commit 516def0: 4.9 to 7.1 ns (ss_hot), every state settled
-       before its window. In the signoff run of .ci/run on commit 5c6c831,
+       before its window. In the signoff runs of .ci/run on commits 5c6c831
+       and 536056a,
        where the function bench's tone is set to undo the frequency warp of
        trapezoidal integration (design notes, Run time): 5.0 to 7.2 ns
        (ss_hot), and phase_rms_deg 2.26 deg at ss_cold against the 2.32 deg
@@ -458,9 +459,9 @@ separate sequencer bench and array steering were run outside CI.
        from its operating point, a 16 ps function step with the tone set
        for it, mismatch samples without the wide sweep, a build side by
        side) gave, in clean clones on one day: 1134 s and 6,854 CPU
-       seconds on commit 66343a0, and 1245 s and 7,655 CPU seconds on
-       commit 5c6c831, on a machine that ran the untouched benches 1.47
-       times as long as in the run of 516def0 (about 850 s and 5,200 CPU
-       seconds at that run's speed). Still not met reliably; it stays
-       open. The CPU time of each bench at each corner is in the design
+       seconds on commit 66343a0, 1245 s and 7,655 CPU seconds on commit
+       5c6c831, and 1276 s and 7,494 CPU seconds on commit 536056a, on a
+       machine that ran the untouched benches 1.46 times as long as in the
+       run of 516def0 (about 870 s and 5,100 CPU seconds at that run's
+       speed). Still not met reliably; it stays open. The CPU time of each bench at each corner is in the design
        notes (Run time).

@@ -101,7 +101,7 @@ estimates of their own; the parent keeps its estimates of the routes between blo
 ## Results at typical
 
 These figures come from the `signoff run` of each configuration that `.ci/run` made in a
-clean clone of commit 5c6c831 on 2026-12-21, at tt (1.8 V, 27 C). Every chain figure
+clean clone of commit 536056a on 2026-12-21, at tt (1.8 V, 27 C). Every chain figure
 simulates the five drawn blocks from their capacitance-only extractions, with the hybrids,
 lumped inductors, DC blocks, terminations and decoupling as schematic (signoff names this
 mix schematic). The wake and supply benches run the sequencer as its Yosys netlist of
@@ -164,18 +164,20 @@ swapped between their Z0 and Z0/sqrt2 arms (hybrids_phase_error_rms, 24 to 56 de
 one edge early in the sequencer (logic_bench, 1890 failures), and one unit of bit 2 of
 VGA A drawn on the bit 1 steering lines (LVS fails).
 
-.ci/run took 1245 s on 8 cores in that clean clone with an empty HOME, and 7,655 CPU
-seconds (7,503 user and 152 system, measured with /usr/bin/time): the goldphase sign-off
-1205 s (spec 1031 s, faults 172 s), with the five block configurations side by side with
-it, each on two cores (vga_pair 231 s, the others 20 to 28 s). That is over the aim of 20
+.ci/run took 1276 s on 8 cores in that clean clone with an empty HOME, and 7,494 CPU
+seconds (7,350 user and 144 system, measured with /usr/bin/time): the goldphase sign-off
+1238 s (spec 1032 s, faults 203 s), with the five block configurations side by side with
+it, each on two cores (vga_pair 204 s, the others 19 to 25 s). That is over the aim of 20
 minutes and 7,000 CPU seconds. The machine ran that day's runs slowly: the benches that
-this change left alone took 1.47 times their CPU time in the run of commit 516def0, which
+this work left alone took 1.46 times their CPU time in the run of commit 516def0, which
 took 1193 s and 6,706 CPU seconds, and scaled by that ratio this run would take about
-850 s and 5,200 CPU seconds. Of four timed runs of this work on the same day, one met both
-aims, one met the wall time and missed the CPU time by 29 s, and two missed both, so the
-CI time is not met reliably here. The time of each bench at each corner, and what was
-changed and tried, are in the design notes (Run time). signoff/pending lists the four-element block
-of the specification's later work, which is not built.
+870 s and 5,100 CPU seconds. Of five timed runs of this work on the same day with the
+chain's sign-off on every core, one met both aims, one met the wall time and missed the
+CPU time by 29 s, and three missed both, so the CI time is not met reliably here. The
+time of each bench at each corner, and what was changed and tried, are in the design notes
+(Run time). signoff/pending lists the CI time, the operating points at ff_cold that still
+need gmin stepping, and the four-element block of the specification's later work with the
+four findings of its review, none of which is built.
 
 ## Set-up
 
