@@ -253,8 +253,9 @@ and, for the mismatch rows, over the ten samples at each of tt and ss_cold.
 Typical is tt. The chain runs the five drawn blocks (vga_pair, spdt, buffer,
 driver, bias) from their capacitance-only extractions, with the hybrids, the
 lumped inductors, the DC blocks, terminations and decoupling as schematic
-(signoff names this mix schematic). The rows of a drawn block alone run its
-extraction alone. The sequencer runs as its gate-level
+(signoff names this mix schematic). Every figure assumes an ideal supply and
+ground at vdd and vss, with the 50 ohm source and load returned to vss. The rows
+of a drawn block alone run its extraction alone. The sequencer runs as its gate-level
 netlist with the kit's cells at transistor level in the wake and supply
 benches; the wake bench starts it in keep-alive from initial conditions on
 its flip-flops, and the supply bench runs its start wait from deep sleep. The
@@ -310,6 +311,12 @@ their gbias pins) and drain shunts, the VGA inputs' tuning, and the hybrids'
 arms. The drawn blocks carry no wire estimates; spice/goldphase.sp holds the
 estimates of the routes between them, and the chain carries 80 pF of MIM
 decoupling on vdd.
+
+Inductance between vss and the RF ports' ground sits in every stage's return
+and in the ports' reference, and adds phase error. The single element
+(subcircuit ``goldphase``) with vdd and vss each through one 1 nH bond wire,
+and with its 50 ohm source and load returned to the board ground, fails the
+RMS phase error row at ff_hot.
 
 The sequencer's netlist in the benches is the yosys netlist of rtl/sequencer.sv
 on sky130_fd_sc_hd cells at transistor level, on the chain's vdd. If you change

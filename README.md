@@ -132,7 +132,8 @@ These figures come from the `signoff run` of each configuration that `.ci/run` m
 clean clone of commit 6ffa9a3 on 2026-12-21, at tt (1.8 V, 27 C). Every chain figure
 simulates the five drawn blocks from their capacitance-only extractions, with the hybrids,
 lumped inductors, DC blocks, terminations and decoupling as schematic (signoff names this
-mix schematic). The wake and supply benches run the sequencer as its Yosys netlist of
+mix schematic), and assumes an ideal supply and ground at vdd and vss with the 50 ohm source
+and load returned to vss. The wake and supply benches run the sequencer as its Yosys netlist of
 sky130_fd_sc_hd cells at transistor level, on the chain's vdd and from a 50 MHz clock; the
 deepwake bench drives the chain from sources at the sequencer's shipped cycle counts, which
 the supply bench checks on that netlist. The model rows compare the Verilog-A model with
