@@ -744,7 +744,7 @@ Stop time given as a plain parameter
    deck now sets .csparam stop as the element's supply bench does.
 
 Run time of the tile
-   Three CI runs were made with the tile in, each in a fresh clone with ../shared beside
+   Four CI runs were made with the tile in, each in a fresh clone with ../shared beside
    it and an empty HOME, timed with /usr/bin/time. The run of 578f849 took 1927 s and 9,853
    CPU seconds and failed one planted fault, whose patch still named the chain's old
    file (the swapped throws, now aimed at spice/element.sp); its tile sign-off passed but
@@ -754,7 +754,10 @@ Run time of the tile
    changed only the tile transient's deck (outside CI), the report script and the
    documents, passed every configuration in 1569 s and 10,645 CPU seconds (10,422 user
    and 222 system), 12% more CPU time for the same benches, which leaves 3% of the
-   budget on a slower day. The tile's benches in that
+   budget on a slower day. The run of 01bee31, whose changes since 4e4facf touch no deck
+   that CI runs, passed every configuration in 698 s and 4,822 CPU seconds (4,688 user
+   and 134 system), about half the time of the run of 6ffa9a3 for the same benches,
+   which is read as the speed of the machine it ran on. The tile's benches in that
    run of 6ffa9a3, in seconds from the first to the last file of each run (one ngspice thread each,
    side by side with others, so each is an upper bound on its CPU time):
 
